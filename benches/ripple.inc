@@ -1,0 +1,41 @@
+* core-supply ripple with the rail 20 mV above the trip found first on the same instance
+.include monitor.inc
+
+.param level={nominal} start={nominal + 0.15} t_step=50n
+vmon vmon 0 pwl(0 {start} {t_step} {start} {t_step + 10n} {level})
+vrst vrst 0 {vrst}
+vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
+
+* square ripple about the corner's supply; the search runs without it
+.param ripple=0 ripple_period=1
+vdd vdd 0 pulse({vdd - ripple} {vdd + ripple} 0 1n 1n {ripple_period/2 - 1n} {ripple_period})
+
+.control
+set num_threads=1
+set decision_node = xmonitor.below
+save v(xmonitor.below) v(reset_n)
+.endc
+.include trip_search.inc
+
+* the clock runs at 100.1 ns, so the 20 ns ripple walks 0.1 ns a cycle against
+* the clock edge and covers its whole period, both edges, over the 200 cycles
+.control
+let rail = trip_fast + 0.02
+let clock_period = 100.1n
+let window_start = 3u
+let window_end = window_start + 200 * clock_period
+alterparam level = $&rail
+alterparam start = $&rail
+alterparam ripple = 0.05
+alterparam ripple_period = 20n
+alterparam period = $&clock_period
+reset
+tran 0.5n $&window_end
+.endc
+.include count_assertions.inc
+.control
+if fast_inside
+  echo "rail_v = $&rail"
+  echo "false_resets = $&assertions"
+end
+.endc

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
+who worked concrete cases through it by hand. A second reading of the plan later added three cases
+(S1 to S3). Every fix below is in the design. No requirement was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Comparator kickback leaves 7 to 11 mV on the high-impedance tap at the next decision while a
+       stiff reference has recovered, which moves the trip by 34 to 54 mV at the rail and makes the
+       fast-mode and slow-mode trips differ by about 37 mV.
+     - serious
+     - The reference reaches the comparator through a replica of the tap's Thevenin resistance in the
+       same rhigh units, with equal capacitance on both inputs, so kickback and its residue are common
+       mode. The trip is measured in both clock modes.
+     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow (30 samples, every corner);
+       mode_shift_mv printed by trip33 and trip18
+   * - R2
+     - Narrow rhigh units (about 2 um²) give 3.85% unit mismatch and 0.70% on the 24/116 ratio, so the
+       divider alone takes 69 mV of the 75 mV budget at 3 sigma.
+     - serious
+     - Every unit is 2.7 um by 13.2 um (36 um²), all of one geometry, with a dummy at each end.
+     - the trip rows' 30 mismatch samples
+   * - R3
+     - Tap settling was sized with typical resistance. At the slow corner the string and the tap
+       capacitance delay the crossing past the response budget.
+     - serious
+     - String of about 0.8 Mohm, small tap capacitance, crossing budgeted at the slow corner.
+     - reset_time at every corner, slow included
+   * - R4
+     - A tap switch driven from the monitored rail turns off as the rail collapses, so the tap never
+       falls and reset is not asserted.
+     - serious
+     - The switch gates come from a cross-coupled range shifter on vrst, which keeps the chosen switch
+       fully on with the rail at 0 V.
+     - collapse (the project's own row, every corner) and the collapse steps of function
+   * - R5
+     - With vrst present and vdd absent both pull-downs of the level shifter are off and its latch can
+       hold reset_n high.
+     - serious
+     - A weak always-on path makes the shifter relax into reset whenever neither pull-down conducts.
+     - function (vrst first, and vdd removed with vrst present), every corner
+   * - R6
+     - Four fixed step phases 25 ns apart can miss the worst wait, and a step made before reset is
+       released measures nothing.
+     - minor
+     - Step placed by construction relative to the clock edge, see S3. Every bench checks release first.
+     - reset_time, response_late_phase
+   * - R7
+     - With the clock stopped reset_n holds its last level through any dip.
+     - minor
+     - None. The datasheet states that reset_n is valid only while clk runs.
+     - none (documented behaviour)
+   * - R8
+     - The stretch arithmetic of the plan was wrong (34 + 10 mV is 44 mV).
+     - minor
+     - The systematic part must stay below 5 mV for the 40 mV stretch bound.
+     - trip_error_33_stretch, trip_error_33_slow_stretch (printed, not gating)
+   * - R9
+     - One ripple bench with both ranges set the CI critical path.
+     - minor
+     - Split into ripple33 and ripple18.
+     - CI wall time
+   * - R10
+     - With unequal input impedances a 2 mV step is inside the kickback residue, and an offset taken with
+       stiff inputs differs from the monitor's.
+     - minor
+     - The decision bench feeds both inputs through equal networks of 19 rhigh units and the tap
+       capacitance.
+     - decision_time
+   * - R11
+     - The losing node of the comparator stops part-way down, so plain inverters read both sides as
+       decided and reset is held with the rail at 3.3 V.
+     - serious
+     - The output stage switches well below an ordinary inverter's threshold, and the cross pair keeps the
+       losing node above it.
+     - function at every corner, decision_time, and the comparator dead-zone bench run at each corner
+   * - R12
+     - The whole comparator's offset is larger than the input pair's (3 mV against 2.1 mV for 8 um²).
+     - serious
+     - Input pair of about 16 um² per device.
+     - the trip rows' 30 mismatch samples
+   * - R13
+     - A 50 MHz ripple locked to the 10 MHz clock never puts a supply edge inside the decision, and the
+       ripple was not centred on the corner supply.
+     - serious
+     - Ripple centred on the corner supply, phase walked across the decision, see S2.
+     - no_false_trip_33, no_false_trip_18
+   * - R14
+     - 2 mV applied about zero is not 2 mV of overdrive when the core has its own offset, and a sign that
+       starts in its final state measures nothing.
+     - minor
+     - The decision bench finds the core's threshold first and starts each sign from the opposite state.
+     - decision_time
+   * - R15
+     - Trip searches as planned would pass the CI time limit, "low decisions" invited a wrong polarity
+       in the logic, and a dummy that carries current moves a tap by 68 mV.
+     - serious
+     - Each trip run starts its slow-mode search from its fast-mode trip, the logic counts decisions
+       with below high, and dummies carry no current.
+     - CI wall time and the trip rows
+   * - S1
+     - A rail falling from 3.3 V to just below the trip needs the tap to cover 89% of its swing, which
+       takes about 260 ns at the slow corner and gives a reset after about 520 ns. No row stepped from
+       the normal rail to just below the trip.
+     - serious
+     - cmim capacitors from vmon to the tap nodes make the string a compensated divider, and the
+       reference side carries matching capacitance. The collapse bench steps from 3.3 V to 2.85 V and
+       from 1.8 V to 1.57 V.
+     - collapse, every corner
+   * - S2
+     - Ripple edges at 0 to 0.75 ns after the clock edge never fall in the later part of a slow-corner
+       decision.
+     - serious
+     - The ripple bench runs the clock at 100.1 ns, so the 50 MHz ripple walks 0.1 ns a cycle against
+       the clock edge and both of its edges cover the whole 20 ns ripple period in 200 cycles.
+     - no_false_trip_33, no_false_trip_18
+   * - S3
+     - A tap crossing 1 ns after the clock edge can still be decided in that cycle at the slow corner,
+       so the bench may never see the longest wait and can print a time about 100 ns short.
+     - serious
+     - The response bench places the crossing 1, 3, 5 and 8 ns after the clock edge, judges every case,
+       and counts the cases in which that edge still decided above, which must be at least one.
+     - reset_time, response_late_phase

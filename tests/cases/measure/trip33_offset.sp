@@ -1,0 +1,11 @@
+trip search against an ideal core with a 5 mV input offset
+.param nominal=2.90 range18=0 span=0.12 offset=5m
+.include stand_ins.inc
+.param slow_search=1
+.include ../../../benches/trip_core.inc
+.control
+set decision_node = below
+.endc
+.include ../../../benches/trip_search.inc
+.include ../../../benches/trip_print.inc
+.end

@@ -1,0 +1,11 @@
+trip search whose ideal core trips above the searched bracket, which must print no figure
+.param nominal=2.90 range18=0 span=0.12 offset=40m
+.include stand_ins.inc
+.param slow_search=1
+.include ../../../benches/trip_core.inc
+.control
+set decision_node = below
+.endc
+.include ../../../benches/trip_search.inc
+.include ../../../benches/trip_print.inc
+.end
