@@ -21,6 +21,7 @@ build/logic/bod_debounce.spice: build/logic/bod_debounce.json flow/spice_netlist
 
 demo: all
 	signoff sim signoff/lawful_rail.toml function --corner tt
+	@grep -h "mode at" build/signoff/lawful_rail.sim.function/spec/function/tt/run.log
 
 measure-tests: all
 	tclsh tests/run_measure.tcl

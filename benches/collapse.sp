@@ -16,7 +16,7 @@ setplot const
 * the last case of each range stops 50 mV below its trip
 let starts = vector(11)
 let levels = vector(11)
-let ranges = vector(11)
+let ranges = vector(11) * 0
 let starts[0] = 3.3
 let levels[0] = 0
 let starts[1] = 3.3

@@ -32,7 +32,7 @@ setplot const
 
 * expected reset_n levels, 1 high and 0 low
 let check_times = vector(18)
-let check_levels = vector(18)
+let check_levels = vector(18) * 0
 let check_times[0] = 2u
 let check_times[1] = 4.9u
 let check_times[2] = 7.5u

@@ -1,18 +1,4 @@
 * whole monitor with its reference, range pin and reset load
 .include ../circuits/bod_monitor.spice
 .include ../build/logic/bod_debounce.spice
-xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
-cload reset_n 0 1p
-
-vref vref 0 0.6
-rref vref vref_in 1k
-
-rrange_up vmon range18 {range18 ? 1k : 1g}
-rrange_down range18 0 {range18 ? 1g : 1k}
-
-.param period=100n
-vclk clk_source 0 pulse(0 {vdd} {period} 0.5n 0.5n {period/2 - 0.5n} {period})
-rclk clk_source clk 100
-
-.csparam half_vdd={vdd/2}
-.csparam half_vrst={vrst/2}
+.include monitor_bench.inc

@@ -1,81 +1,5 @@
 reset time after a rail step through the trip, 3.3 V range, fast mode
 .param nominal=2.90 range18=0 span=0.12 slow_search=0
 .include monitor.inc
-
-.param level={nominal} start={nominal + 0.15} t_step=50n
-vmon vmon 0 pwl(0 {start} {t_step} {start} {t_step + 10n} {level})
-vdd vdd 0 {vdd}
-vrst vrst 0 {vrst}
-vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
-
-.control
-set num_threads=1
-set decision_node = xmonitor.below
-save v(xmonitor.below) v(reset_n) v(xmonitor.vtap) v(xmonitor.vrefc)
-.endc
-.include trip_search.inc
-
-* tap delay: from the start of the rail edge to the tap passing its level at the trip
-.control
-let rail_high = trip_fast + 0.05
-let rail_low = trip_fast - 0.05
-let edge_time = 30 * fast_period + 0.25n
-let probe_step = 2.5u
-let probe_stop = probe_step + 1u
-alterparam start = $&rail_high
-alterparam level = $&rail_low
-alterparam t_step = $&probe_step
-reset
-tran 0.5n $&probe_stop
-let before_time = probe_step - 10n
-meas tran difference_above find par('v(xmonitor.vtap) - v(xmonitor.vrefc)') at=$&before_time
-meas tran difference_below find par('v(xmonitor.vtap) - v(xmonitor.vrefc)') at=$&probe_stop
-let difference_trip = (difference_above + difference_below) / 2
-meas tran tap_cross when par('v(xmonitor.vtap) - v(xmonitor.vrefc)')=$&difference_trip fall=1 from=$&probe_step
-set tap_delay_text = "$&tap_cross"
-set probe_step_text = "$&probe_step"
-setplot const
-destroy all
-let tap_delay = $tap_delay_text - $probe_step_text
-echo "tap_delay_ns = $&tap_delay"
-.endc
-
-* each phase places the tap crossing that long after the rising clock edge
-.control
-let phases = vector(4)
-let phases[0] = 1n
-let phases[1] = 3n
-let phases[2] = 5n
-let phases[3] = 8n
-let late_cases = 0
-let case_index = 0
-while case_index lt 4
-  let step_time = edge_time + phases[case_index] - tap_delay
-  let stop_time = step_time + 600n
-  let released_time = step_time - 20n
-  let decided_time = edge_time + fast_period / 2
-  alterparam t_step = $&step_time
-  reset
-  tran 0.5n $&stop_time
-  meas tran released find v(reset_n) at=$&released_time
-  meas tran decided find v(xmonitor.below) at=$&decided_time
-  meas tran reset_time when v(reset_n)=$&half_vrst fall=1 from=$&step_time
-  set released_text = "$&released"
-  set decided_text = "$&decided"
-  set reset_text = "$&reset_time"
-  setplot const
-  destroy all
-  let reset_ns = ($reset_text - step_time) * 1e9
-  let phase_ns = phases[case_index] * 1e9
-  if $released_text gt half_vrst
-    echo "phase_ns = $&phase_ns"
-    echo "reset_ns = $&reset_ns"
-  end
-  if $decided_text lt half_vdd
-    let late_cases = late_cases + 1
-  end
-  let case_index = case_index + 1
-end
-echo "late_cases = $&late_cases"
-.endc
+.include response.inc
 .end

@@ -34,7 +34,7 @@ tran 0.5n $&window_end
 .endc
 .include count_assertions.inc
 .control
-if fast_inside
+if fast_inside and window_covered
   echo "rail_v = $&rail"
   echo "false_resets = $&assertions"
 end

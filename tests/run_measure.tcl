@@ -18,7 +18,7 @@ proc figures_of {deck folder work} {
             if {![string is double -strict $value]} {
                 error "$deck prints $name as '$value'"
             }
-            dict set figures $name $value
+            dict lappend figures $name $value
         }
     }
     return $figures
@@ -39,15 +39,26 @@ foreach line $lines {
     if {![info exists done($deck)]} {
         set done($deck) [figures_of $deck $folder $work]
     }
-    set figures $done($deck)
+
+    # name#k is the k-th value printed under name; a bare name must be printed once
+    set index 1
+    set name $figure
+    regexp {^(.*)#([0-9]+)$} $figure -> name index
+    set values {}
+    if {[dict exists $done($deck) $name]} {
+        set values [dict get $done($deck) $name]
+    }
     if {$expected eq "absent"} {
-        set ok [expr {![dict exists $figures $figure]}]
-        set seen [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : "none"}]
-    } elseif {![dict exists $figures $figure]} {
+        set ok [expr {[llength $values] == 0}]
+        set seen [expr {[llength $values] ? $values : "none"}]
+    } elseif {$name eq $figure && [llength $values] > 1} {
+        set ok 0
+        set seen "$values (printed [llength $values] times)"
+    } elseif {[llength $values] < $index} {
         set ok 0
         set seen none
     } else {
-        set seen [dict get $figures $figure]
+        set seen [lindex $values [expr {$index - 1}]]
         set ok [expr {abs($seen - $expected) <= $tolerance}]
     }
     if {$ok} {

@@ -10,6 +10,8 @@ run
 .endc
 .include ../../../benches/count_assertions.inc
 .control
-echo "false_resets = $&assertions"
+if window_covered
+  echo "false_resets = $&assertions"
+end
 .endc
 .end

@@ -1,0 +1,22 @@
+* average power of each supply over the window, printed only when the transient covers the
+* window, and the total only once reset_n is released
+.control
+meas tran released find v(reset_n) at=$&window_start
+meas tran charge_vdd integ i(vdd) from=$&window_start to=$&window_end
+meas tran charge_vmon integ i(vmon) from=$&window_start to=$&window_end
+meas tran charge_vrst integ i(vrst) from=$&window_start to=$&window_end
+let window = window_end - window_start
+let vdd_uw = -vdd_value * charge_vdd / window * 1e6
+let vmon_uw = -rail_value * charge_vmon / window * 1e6
+let vrst_uw = -vrst_value * charge_vrst / window * 1e6
+let total_uw = vdd_uw + vmon_uw + vrst_uw
+let covered = time[length(time) - 1] ge window_end * (1 - 1e-6)
+if covered
+  echo "vdd_uw = $&vdd_uw"
+  echo "vmon_uw = $&vmon_uw"
+  echo "vrst_uw = $&vrst_uw"
+end
+if covered and released gt half_vrst
+  echo "total_uw = $&total_uw"
+end
+.endc
