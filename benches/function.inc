@@ -50,7 +50,7 @@ let check_times[11] = 24.4u
 let check_times[12] = 27.5u
 let check_levels[12] = 1
 let check_times[13] = 30u
-let check_times[14] = 35u
+let check_times[14] = 34.5u
 let check_times[15] = 19u
 let check_levels[15] = 1
 let check_times[16] = 23.5u

@@ -7,11 +7,10 @@ circuit. The block benches named are in ``benches/``.
 Level shifter held reset_n high as vdd fell
 -------------------------------------------
 
-The first shifter had one weak always-on pull-up on node ``b``, as planned. On a slow fall of vdd
-(``shifter_power_sequence.sp``) the pull-down on ``a`` still conducted with 0.6 to 0.9 V on its gate
-and outran the weak device, so ``reset_n`` stayed high until vdd was well below the core's working
-range. A weak device strong enough to win there would have cost the pull-downs their margin at 1.08 V
-against 3.6 V.
+The first shifter had one weak always-on pull-up on node ``b``, as planned. A device weak enough to
+leave the pull-downs their margin at 1.08 V against 3.6 V could not also hold ``b`` high while the
+pull-down on ``a`` still conducted part-way, so over part of a slow fall of vdd
+(``shifter_power_sequence.sp``) ``reset_n`` was not held low.
 
 The shifter now has a vdd detector on vrst. Below its trip it opens a footer in series with both
 pull-downs and turns on ``xforce``, which lifts ``b`` to vrst, so reset is asserted whatever state the
@@ -25,6 +24,16 @@ The first detector used a short sense device and tripped near 1.08 V, the bottom
 range, so at the slow corner the shifter could be held in reset with a legal supply. The sense device
 is now 5 um long, which puts the trip near 0.86 V at tt, and the pull-up stack of eight long pmos
 keeps its current near 0.1 uA.
+
+Operating point of the strings at the slow corner
+-------------------------------------------------
+
+At ss, -40 C the operating point of the whole monitor failed in the ripple and function benches
+(gmin and source stepping both gave up on a singular matrix between the internal nodes of the replica
+string's rhigh units), and the transient that ngspice started instead stopped at its first point. The
+replica string carries no DC current, so its nodes are held only through the rhigh models. Every
+simulation now runs with ``rshunt=1e12``, which puts 1 Tohm from each node to ground. It draws at most
+3.6 pA from a node, against the string's 3 uA and the comparator's fF-scale dynamic nodes over 50 ns.
 
 Lumped replica did not track the tap
 ------------------------------------
@@ -61,3 +70,17 @@ that of the precharge and evaluation devices left 62 mV.
 The input pair now sits directly under the cross pair, over one shared tail switch, so both sides
 start together and the input pair sets the discharge currents from the first instant. The same ramp
 gave 3.6 mV rms over 30 samples, with the ramp moving 5 mV per decision.
+
+Bench faults
+------------
+
+``vector(n)`` in an ngspice control block holds 0 to n-1, not zeros. The function bench filled only its
+high expectations, so every expected low level was read as its index and judged as high, and the
+collapse bench ran its 3.3 V cases with range18 at 1 to 5, that is in the 1.8 V range. Both vectors
+are now cleared before they are filled.
+
+The response bench measured the tap crossing on ``par('v(a) - v(b)')``, which ``meas`` in a control
+block cannot read. The failed measurement left the tap delay undefined and the step landed 2.5 us late.
+The difference is now a vector of the transient plot. The ripple and power benches also printed their
+figures when the transient had stopped early, and now print nothing unless the transient covers the
+whole window. Each of these measurements has a known-answer case in ``tests/cases/measure``.

@@ -47,7 +47,9 @@ who worked concrete cases through it by hand. A second reading of the plan later
      - With vrst present and vdd absent both pull-downs of the level shifter are off and its latch can
        hold reset_n high.
      - serious
-     - A weak always-on path makes the shifter relax into reset whenever neither pull-down conducts.
+     - A vdd detector on vrst, drawing about 0.1 uA, opens a footer under both pull-downs and pulls the
+       latch into reset while vdd is below about 0.86 V (tt), whatever state the latch held. A single
+       weak device could not do this without costing the pull-downs their margin (design notes).
      - function (vrst first, and vdd removed with vrst present), every corner
    * - R6
      - Four fixed step phases 25 ns apart can miss the worst wait, and a step made before reset is
