@@ -35,6 +35,15 @@ replica string carries no DC current, so its nodes are held only through the rhi
 simulation now runs with ``rshunt=1e12``, which puts 1 Tohm from each node to ground. It draws at most
 3.6 pA from a node, against the string's 3 uA and the comparator's fF-scale dynamic nodes over 50 ns.
 
+With gear integration, runs still stopped now and then on "timestep too small" at one of the lowest
+nodes of the main string (n1, n2 or n11): one trip search in thirty at the slow corner, and the
+function bench at tt and at the fast corner. Looser tolerances (``abstol=1e-10``, ``vntol=1e-5``) or
+``trtol=10`` moved the failure to another sample or another time rather than removing it. The
+trapezoidal method with those tolerances ran through every case that had failed (trip33 at the slow
+corner, all 30 samples, and the function bench at tt), and gave the same trip figures within 1 mV, so
+every simulation now uses it. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a
+trip search resolves at the tap.
+
 Lumped replica did not track the tap
 ------------------------------------
 
