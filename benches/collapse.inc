@@ -56,7 +56,7 @@ while case_index lt 11
   alterparam level = $&end_level
   alterparam range18 = $&range_value
   reset
-  tran 0.5n $&stop_time
+  tran 0.5n $&stop_time 0 0.5n
   meas tran released find v(reset_n) at=$&released_time
   meas tran asserted find v(reset_n) at=$&deadline
   set released_text = "$&released"

@@ -57,7 +57,7 @@ let check_times[16] = 23.5u
 let check_times[17] = 42.5u
 let check_levels[17] = 1
 
-tran 1n 35u
+tran 1n 35u 0 0.5n
 let fails = 0
 let check_index = 0
 while check_index lt 15
@@ -81,7 +81,7 @@ alter @vpor[pwl] = [ 0 0 0.5u 0 0.51u $&vdd_value 50u $&vdd_value ]
 alter @vmon[pwl] = [ 0 3.3 20u 3.3 20.01u 2.7 24u 2.7 24.01u 3.3 50u 3.3 ]
 alter @vrange[pwl] = [ 0 0 50u 0 ]
 alter @vclk[pulse] = [ 0 $&vdd_value 1u 0.5n 0.5n 499.5n 1u ]
-tran 1n 43u
+tran 1n 43u 0 0.5n
 let fails = $fast_fails
 let check_index = 15
 while check_index lt 18

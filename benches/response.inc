@@ -23,7 +23,7 @@ alterparam start = $&rail_high
 alterparam level = $&rail_low
 alterparam t_step = $&probe_step
 reset
-tran 0.5n $&probe_stop
+tran 0.5n $&probe_stop 0 0.5n
 let difference = v(xmonitor.vtap) - v(xmonitor.vrefc)
 let before_time = probe_step - 10n
 meas tran difference_above find difference at=$&before_time
@@ -60,7 +60,7 @@ while case_index lt 4
   let decided = 1000
   let reset_time = 0
   reset
-  tran 0.5n $&stop_time
+  tran 0.5n $&stop_time 0 0.5n
   meas tran released find v(reset_n) at=$&released_time
   meas tran decided find v(xmonitor.below) at=$&decided_time
   meas tran reset_time when v(reset_n)=$&half_vrst fall=1 from=$&step_time

@@ -30,7 +30,7 @@ alterparam ripple = 0.05
 alterparam ripple_period = 20n
 alterparam period = $&clock_period
 reset
-tran 0.5n $&window_end
+tran 0.5n $&window_end 0 0.5n
 .endc
 .include count_assertions.inc
 .control

@@ -34,7 +34,10 @@ while step lt 40 and phase lt 4
   alterparam period = $&period
   reset
   let print_step = period / 50
-  tran $&print_step $&tstop
+  * steps capped at a 200th of the period; with a 50th, runs stopped now and then on
+  * 'timestep too small' at a string node just after a clock edge
+  let max_step = period / 200
+  tran $&print_step $&tstop 0 $&max_step
   meas tran decision_one find v($decision_node) at=$&sample_one
   meas tran decision_two find v($decision_node) at=$&sample_two
   set decision_one_text = "$&decision_one"

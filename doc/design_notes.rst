@@ -35,14 +35,19 @@ replica string carries no DC current, so its nodes are held only through the rhi
 simulation now runs with ``rshunt=1e12``, which puts 1 Tohm from each node to ground. It draws at most
 3.6 pA from a node, against the string's 3 uA and the comparator's fF-scale dynamic nodes over 50 ns.
 
-With gear integration, runs still stopped now and then on "timestep too small" at one of the lowest
-nodes of the main string (n1, n2 or n11): one trip search in thirty at the slow corner, and the
-function bench at tt and at the fast corner. Looser tolerances (``abstol=1e-10``, ``vntol=1e-5``) or
-``trtol=10`` moved the failure to another sample or another time rather than removing it. The
-trapezoidal method with those tolerances ran through every case that had failed (trip33 at the slow
-corner, all 30 samples, and the function bench at tt), and gave the same trip figures within 1 mV, so
-every simulation now uses it. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a
-trip search resolves at the tap.
+With either integration method, runs still stopped now and then on "timestep too small" at one of
+the lowest nodes of the main string (n1, n2, n11, n13 or n17), always within a few nanoseconds of a
+rail step or a rising clock edge: one trip search in thirty at tt or at the slow corner, the trip
+search inside both ripple benches at tt, and the function bench at tt and at the fast corner. Looser
+tolerances (``abstol=1e-10``, ``vntol=1e-5``), ``trtol=10`` or the trapezoidal method each moved the
+failure to another sample or another time rather than removing it. Each rhigh unit holds two contact
+resistances of about 30 ohm to internal nodes of a few fF, so the string is very stiff, and a step of
+2 ns (the default cap of a 50th of the search's 100 ns transient) running into a clock edge had to
+shrink by nine decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
+in the trip searches. With that cap every case that had failed and was run again went through, and in
+the three trip runs compared the figure moved by at most 1 mV. The trapezoidal method and the looser
+tolerances were kept. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a trip
+search resolves at the tap.
 
 Lumped replica did not track the tap
 ------------------------------------
