@@ -44,8 +44,8 @@ failure to another sample or another time rather than removing it. Each rhigh un
 resistances of about 30 ohm to internal nodes of a few fF, so the string is very stiff, and a step of
 2 ns (the default cap of a 50th of the search's 100 ns transient) running into a clock edge had to
 shrink by nine decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
-in the trip searches. With that cap every case that had failed and was run again went through, and in
-the three trip runs compared the figure moved by at most 1 mV. The trapezoidal method and the looser
+in the trip searches. With that cap the three failing trip runs that were run again went through, with
+figures within 1 mV of those of the same samples under other settings. The trapezoidal method and the looser
 tolerances were kept. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a trip
 search resolves at the tap.
 
