@@ -45,7 +45,10 @@ resistances of about 30 ohm to internal nodes of a few fF, so the string is very
 2 ns (the default cap of a 50th of the search's 100 ns transient) running into a clock edge had to
 shrink by nine decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
 in the trip searches. With that cap the three failing trip runs that were run again went through, with
-figures within 1 mV of those of the same samples under other settings. The trapezoidal method and the looser
+figures within 1 mV of those of the same samples under other settings, and the whole CI run passed.
+The problem is not closed: the trip benches run by hand at the slow and fast corners with 30 samples
+each still stopped in 3 of 120 runs, each time at the bottom node of the string 1 to 3 ns after a
+rising clock edge. The trapezoidal method and the looser
 tolerances were kept. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a trip
 search resolves at the tap.
 

@@ -46,7 +46,41 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with the logic as transistors (no layout is drawn yet).
+Unless marked otherwise they come from the CI run on a clean clone of commit dd091c6 (`.ci/run`,
+`signoff run signoff/lawful_rail.toml`, verdict SIGNOFF OPEN, 1990 s in all). The trip rows give the
+mean minus and plus three standard deviations of 30 fixed-seed mismatch samples. `signoff run`
+takes those samples at tt only, so the slow and fast trip figures come from
+`signoff sim signoff/lawful_rail.toml trip33|trip18 --corner slow|fast` on the same commit (marked
+sim). In three of those 120 runs (trip33 slow sample 20, trip33 fast sample 26, trip18 fast sample 8)
+ngspice stopped on "timestep too small" at the bottom node of the string, so signoff printed those
+rows as not measured. The figures marked 29 are the mean and three standard deviations of the other
+29 samples, computed from the run logs.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| trip error, 3.3 V range, fast mode (mV) | within ±75 | −56.0 / +47.6 | −53.2 / +47.7 (sim, 29) | −59.6 / +51.0 (sim, 29) | met at tt, inside the limit at slow and fast (sim) |
+| trip error, 3.3 V range, slow mode (mV) | within ±75 | −54.4 / +45.2 | −53.4 / +44.0 (sim, 29) | −57.2 / +48.2 (sim, 29) | met at tt, inside the limit at slow and fast (sim) |
+| trip error, 1.8 V range, fast mode (mV) | within ±45 | −33.4 / +28.1 | −30.1 / +28.2 (sim) | −38.7 / +32.8 (sim, 29) | met at tt, inside the limit at slow and fast (sim) |
+| trip error, 1.8 V range, slow mode (mV) | within ±45 | −32.8 / +26.7 | −31.8 / +25.1 (sim) | −35.5 / +30.2 (sim, 29) | met at tt, inside the limit at slow and fast (sim) |
+| stretch: trip error, 3.3 V range (mV) | within ±40 | −56.0 / +47.6 | | | missed (stretch row, gates nothing) |
+| decision time, 2 mV overdrive (ns) | under 5 | 1.47 | 1.94 | 1.30 | met on the schematic, layout not drawn |
+| false resets under core-supply ripple, 3.3 V range | 0 | 0 | 0 | 0 | met |
+| false resets under core-supply ripple, 1.8 V range | 0 | 0 | 0 | 0 | met |
+| reset time after a step through the trip (ns) | at most 400 | 253.7 | 254.0 | 254.2 | met |
+| response cases that waited a full clock period | at least 1 | 4 | 4 | 4 | met |
+| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 17.5 | | | met |
+| whole monitor function, missed expectations | 0 | 0 | 0 | 0 | met |
+| collapse cases without reset in 400 ns | 0 | 0 | 0 | 0 | met |
+| model against transistors, trip (mV) | within ±10 | | | | not built (pending) |
+| logic bench failures, flow violations and slack | 0, 0, ≥ 0 | | | | not built (pending) |
+
+Everything still open is listed in `signoff/pending`: the model, the logic's benches and flow, the
+layout of bod_core, the four planted faults, the datasheet, the runs at the crossings of the ranges,
+the trip rows at the slow and fast corners, which the sign-off command does not sample, and the
+remaining "timestep too small" stops in about one trip run in forty at those corners.
+Measurement tests with known answers (`tests/cases/measure`) cover the trip search, the assertion
+count, and the power, response, collapse, function and decision measurements.
 
 ## Files
 
