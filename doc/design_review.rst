@@ -19,10 +19,11 @@ who worked concrete cases through it by hand. A second reading of the plan later
        stiff reference has recovered, which moves the trip by 34 to 54 mV at the rail and makes the
        fast-mode and slow-mode trips differ by about 37 mV.
      - serious
-     - The reference reaches the comparator through a replica of the tap's Thevenin resistance in the
-       same rhigh units, with equal capacitance on both inputs, so kickback and its residue are common
-       mode. The trip is measured in both clock modes.
-     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow (30 samples, every corner);
+     - The reference reaches the comparator through a full replica of the string in the same rhigh
+       units, with both ends on vref and the same tap switches and capacitors, so kickback and its
+       residue are common mode. The trip is measured in both clock modes.
+     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow (30 samples at tt in CI, at
+       slow and fast with signoff sim);
        mode_shift_mv printed by trip33 and trip18
    * - R2
      - Narrow rhigh units (about 2 um²) give 3.85% unit mismatch and 0.70% on the 24/116 ratio, so the

@@ -98,7 +98,8 @@ count, and the power, response, collapse, function and decision measurements.
 
 The project needs ngspice, Yosys (with read_slang), tclsh with tcllib, make, the IHP SG13G2 kit under
 `$PDK_ROOT` and the sign-off command `signoff`. `signoff run` judges every row of the specification at
-the tt, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+the tt, slow and fast corners, and takes the trip rows' 30 mismatch samples at tt. Its last line is
+the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine:
