@@ -13,7 +13,7 @@ xinp sp inp tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 xinn sn inn tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as xinp
 
 * tail
-xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one switch, so both sides start together
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one switch, so both sides start together; 4 um is the two 2 um per-side switches it replaces
 
 * sense stage
 xsensepp dp fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, conducts only on a node well down

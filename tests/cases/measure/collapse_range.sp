@@ -1,14 +1,4 @@
 collapse measurement on an ideal monitor whose 1.8 V range uses the 3.3 V tap, so it never releases and its five cases miss
 .param range18=0 sample_period=100n vdd=1.2 vrst=3.3 broken_range=1
-.subckt bod_monitor vmon range18 vref clk por_n reset_n vdd vss vrst
-btap vtap vss v = v(range18, vss) > 0.5 && {broken_range} < 0.5 ? v(vmon, vss) * 43 / 116 : v(vmon, vss) * 24 / 116
-bcompare compare vss v = v(vtap, vss) < v(vref, vss) ? v(vdd, vss) : 0
-vsample sample vss pulse(0 1 {sample_period + 4n} 0.1n 0.1n 0.5n {sample_period})
-ssample compare below sample vss sample_switch
-chold below vss 1p
-breset reset_n vss v = v(below, vss) > v(vdd, vss) / 2 ? 0 : v(vrst, vss)
-.model sample_switch sw vt=0.5 vh=0 ron=1 roff=1e12
-.ends bod_monitor
-.include ../../../benches/monitor_bench.inc
-.include ../../../benches/collapse.inc
+.include collapse_stand_in.inc
 .end

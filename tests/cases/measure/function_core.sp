@@ -1,12 +1,4 @@
 function measurement on an ideal monitor that ignores vdd and por_n, so three checks miss
 .param range18=0 period=100n vdd=1.2 vrst=3.3 ignore_core=1 inverted=0
-.subckt bod_monitor vmon range18 vref clk por_n reset_n vdd vss vrst
-btap vtap vss v = v(range18, vss) > 0.5 ? v(vmon, vss) * 43 / 116 : v(vmon, vss) * 24 / 116
-bready ready vss v = ((v(vtap, vss) > v(vref, vss)) && ({ignore_core} > 0.5 || (v(vdd, vss) > 0.9 && v(por_n, vss) > 0.6))) ? 1 : 0
-breset reset_n vss v = v(vrst, vss) * ({inverted} > 0.5 ? 1 - v(ready, vss) : v(ready, vss))
-.ends bod_monitor
-.subckt sg13g2_buf_4 x a vdd vss
-bx x vss v = v(a, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0
-.ends sg13g2_buf_4
-.include ../../../benches/function.inc
+.include function_stand_in.inc
 .end

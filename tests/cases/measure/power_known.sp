@@ -1,19 +1,4 @@
 power measurement on resistive loads: 12 uW from vdd, 10.89 uW from the rail, 1.089 uW from vrst
-vdd vdd 0 1.2
-vmon vmon 0 3.3
-vrst vrst 0 3.3
-rdd vdd 0 120k
-rmon vmon 0 1meg
-rrst vrst 0 10meg
-vreset reset_n 0 3.3
-.csparam vdd_value=1.2
-.csparam vrst_value=3.3
-.csparam rail_value=3.3
-.csparam half_vrst=1.65
-.csparam window_start=20u
-.csparam window_end=30u
-.control
-tran 100n 30u
-.endc
-.include ../../../benches/power_measure.inc
+.param reset_level=3.3 stop_time=30u
+.include power_stand_in.inc
 .end
