@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix now in the
-circuit. The block benches named are in ``benches/``.
+circuit. The block benches named are in ``benches/``. The first three entries and the one on the
+lumped replica are taken from the records of the block benches as they were run while the blocks were
+drawn up. They were not run again after the later changes.
 
 Level shifter held reset_n high as vdd fell
 -------------------------------------------
@@ -40,10 +42,11 @@ the lowest nodes of the main string (n1, n2, n11, n13 or n17), always within a f
 rail step or a rising clock edge: one trip search in thirty at tt or at the slow corner, the trip
 search inside both ripple benches at tt, and the function bench at tt and at the fast corner. Looser
 tolerances (``abstol=1e-10``, ``vntol=1e-5``), ``trtol=10`` or the trapezoidal method each moved the
-failure to another sample or another time rather than removing it. Each rhigh unit holds two contact
-resistances of about 30 ohm to internal nodes of a few fF, so the string is very stiff, and a step of
-2 ns (the default cap of a 50th of the search's 100 ns transient) running into a clock edge had to
-shrink by nine decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
+failure to another sample or another time rather than removing it. A likely cause, not shown by a
+run, is the string's stiffness: the kit's rhigh model puts a contact resistance of about 30 ohm at each
+end of every unit, in front of internal nodes with the unit's own small capacitance, so a step of 2 ns
+(the default cap of a 50th of the search's 100 ns transient) that runs into a clock edge has to
+shrink by many decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
 in the trip searches. With that cap the three failing trip runs that were run again went through, with
 figures within 1 mV of those of the same samples under other settings, and the whole CI run passed.
 The problem is not closed: the trip benches run by hand at the slow and fast corners with 30 samples
@@ -76,9 +79,10 @@ Comparator offset of tens of millivolts
 ---------------------------------------
 
 The first comparator had an evaluation switch of its own under each cross-pair device and the input
-device below it. At the start of evaluation each precharged node shared its charge with the discharged
-input drain below, and the race was decided within the clock edge by the cross pair, the two
-evaluation switches and the precharge devices, before the long input pair had drawn much current. A
+device below it. The likely reason, read from the circuit rather than shown by a run, is that each
+precharged node shared its charge with the discharged input drain below at the start of evaluation, so
+the race was decided within the clock edge by the cross pair, the two evaluation switches and the
+precharge devices before the long input pair had drawn much current. A
 slow differential ramp on ``bod_core`` with 30 mismatch samples at tt gave an input-referred offset of
 about 95 mV rms, and most trip-search samples fell outside their search bracket. Removing the mismatch
 of the cross pair, the output stage or the input pair alone left it near 85 to 100 mV, and removing
