@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all logic demo test measure-tests signoff clean
+.PHONY: all logic demo test measure-tests signoff clean blocks crossings rules-tests rules
 
-all: logic
+all: logic layout
 
 logic: build/logic/bod_debounce.spice
 
@@ -26,13 +26,71 @@ demo: all
 measure-tests: all
 	tclsh tests/run_measure.tcl
 
+# both configurations at once, since the core's DRC and LVS run on one thread
 signoff: all
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & \
+	    eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    eval "wait \$$pid_$$name" || status=1; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
-test: measure-tests signoff
+test: measure-tests rules-tests rules signoff
+
+# block benches, outside CI; each writes its record, failures too
+BLOCK_CONFIG := benches/blocks.toml
+BLOCK_BENCHES := shifter_levels shifter_detector shifter_power_sequence divider_static divider_step \
+    divider_collapse divider_kickback comparator_decision comparator_deadzone comparator_evaluation
+CROSSING_BENCHES := shifter_levels divider_step comparator_decision
+CROSSING_CORNERS := cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+BLOCK_CORES ?= 2
+
+define block_record
+	@mkdir -p build/records
+	@status=0; \
+	{ echo "signoff sim $(BLOCK_CONFIG) $(1) --corner $(2) -j $(BLOCK_CORES)"; date -u; \
+	  echo "circuits as simulated (cksum):"; cksum circuits/*.spice; } > $(3); \
+	signoff sim $(BLOCK_CONFIG) $(1) --corner $(2) -j $(BLOCK_CORES) --out build/signoff/blocks.$(4) \
+	    >> $(3) 2>&1 || status=$$?; \
+	cat build/signoff/blocks.$(4)/spec/table.md >> $(3) 2>/dev/null || echo "no table written" >> $(3); \
+	date -u >> $(3); echo "exit status $$status" >> $(3); \
+	cat $(3); exit $$status
+endef
+
+blocks:
+	$(call block_record,$(BLOCK_BENCHES),tt,build/records/blocks.txt,tt)
+
+crossings:
+	$(call block_record,$(CROSSING_BENCHES),$(CROSSING_CORNERS),build/records/crossings.txt,crossings)
+
+PYTHON_EXE ?= python3
+
+rules-tests:
+	$(PYTHON_EXE) tests/rules/test_rules.py
+
+rules: build/layout/bod_core.gds layout/rules.py
+	$(PYTHON_EXE) layout/rules.py build/layout/bod_core.gds bod_core
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-plot
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bod_core.gds
+
+build/layout/bod_core.gds: layout/bod_core.tcl
+	mkdir -p build/layout
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bod_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	test -s $@
+
+layout-plot: build/layout/bod_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/bod_core.gds doc/bod_core_layout.png

@@ -44,7 +44,10 @@ let step = 0
 let threshold = 0
 let threshold_mv = 0
 let vtest = 0
-let deadzone_mv = 0
+* stays at the search bracket when even the largest offset fails
+let deadzone_uv = 20000
+let stopped = 0
+let reached = 0
 let failed = 0
 let bothlow = 0
 let magnitudes = vector(8)
@@ -69,6 +72,10 @@ while step < 18
   alterparam startbelow = 0
   reset
   tran 0.01n 95n
+  let reached = time[length(time)-1]
+  if reached lt 94.9e-9
+    let stopped = stopped+1
+  end
   meas tran belowend find v(below) at=94n
   if belowend > vhalf
     let low = mid
@@ -92,6 +99,10 @@ while k < 8
     alterparam startbelow = $&startstate
     reset
     tran 0.05n 560n
+    let reached = time[length(time)-1]
+    if reached lt 559.9e-9
+      let stopped = stopped+1
+    end
     meas tran setlow min v(set_n) from=50n to=550n
     meas tran resetlow min v(reset_n) from=50n to=550n
     meas tran fplow min v(xcomparator.fp) from=50n to=550n
@@ -125,6 +136,9 @@ while k < 8
       let loserend = fnend
       let loserstage = dnmax
     end
+    if reached lt 559.9e-9
+      let ok = 0
+    end
     let offset_uv = sign*mag*1e6
     echo "case offset_uv $&offset_uv ok $&ok loser_min $&loser loser_end $&loserend loser_stage_max $&loserstage set_min $&setlow reset_min $&resetlow"
     if ok < 1
@@ -138,11 +152,12 @@ while k < 8
     let sign = sign+2
   end
   if failed < 1
-    let deadzone_mv = mag*1000
+    let deadzone_uv = mag*1e6
   end
   let k = k+1
 end
-echo "deadzone_mv = $&deadzone_mv"
+echo "deadzone_uv = $&deadzone_uv"
 echo "both_low_cases = $&bothlow"
+echo "stopped_runs = $&stopped"
 .endc
 .end

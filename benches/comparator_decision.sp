@@ -45,8 +45,6 @@ let step = 0
 let threshold = 0
 let threshold_mv = 0
 let vtest = 0
-let time_ns = 0
-let loser_low = 0
 while step < 12
   let mid = (low+high)/2
   alterparam vdiff = $&mid
@@ -65,32 +63,49 @@ let threshold = (low+high)/2
 let threshold_mv = threshold*1000
 echo "threshold_mv = $&threshold_mv"
 
-* 2 mV below the threshold, from below low
-let vtest = threshold-0.002
-alterparam vdiff = $&vtest
-alterparam startbelow = 0
-reset
-tran 0.01n 95n
-meas tran tclock when v(clk)=vhalf rise=1
-meas tran tbelow when v(below)=vhalf rise=1
-meas tran loser min v(xcomparator.fp) from=50n to=95n
-let time_ns = (tbelow-tclock)*1e9
-let loser_low = loser
-echo "time_ns = $&time_ns"
-echo "loser_low_v = $&loser_low"
-
-* 2 mV above the threshold, from below high
-let vtest = threshold+0.002
-alterparam vdiff = $&vtest
-alterparam startbelow = 1
-reset
-tran 0.01n 95n
-meas tran tclock when v(clk)=vhalf rise=1
-meas tran tbelow when v(below)=vhalf fall=1
-meas tran loser min v(xcomparator.fn) from=50n to=95n
-let time_ns = (tbelow-tclock)*1e9
-let loser_low = loser
-echo "time_ns = $&time_ns"
-echo "loser_low_v = $&loser_low"
+* 2 mV beyond the threshold on each side, each from the opposite latched state
+* A time is printed only when the latch started opposite and ended decided, because a failed
+* meas keeps its old value.
+setplot const
+let misses = 0
+let sign = -1
+while sign < 2
+  let vtest = threshold+sign*0.002
+  let startstate = (1+sign)/2
+  alterparam vdiff = $&vtest
+  alterparam startbelow = $&startstate
+  reset
+  tran 0.01n 95n
+  let reached = time[length(time)-1]
+  meas tran tclock when v(clk)=vhalf rise=1
+  meas tran startlevel find v(below) at=49n
+  meas tran belowend find v(below) at=94n
+  if sign < 0
+    meas tran tbelow when v(below)=vhalf rise=1
+    meas tran loser min v(xcomparator.fp) from=50n to=95n
+    let decided = (startlevel lt vhalf) and (belowend gt vhalf)
+  else
+    meas tran tbelow when v(below)=vhalf fall=1
+    meas tran loser min v(xcomparator.fn) from=50n to=95n
+    let decided = (startlevel gt vhalf) and (belowend lt vhalf)
+  end
+  let decided = decided and (reached gt 94.9e-9)
+  let time_ns = (tbelow-tclock)*1e9
+  set time_text = "$&time_ns"
+  set loser_text = "$&loser"
+  set decided_text = "$&decided"
+  setplot const
+  destroy all
+  let overdrive_mv = sign*2
+  echo "overdrive_mv = $&overdrive_mv"
+  if $decided_text > 0.5
+    echo "time_ns = $time_text"
+    echo "loser_low_v = $loser_text"
+  else
+    let misses = misses+1
+  end
+  let sign = sign+2
+end
+echo "misses = $&misses"
 .endc
 .end

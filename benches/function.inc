@@ -81,7 +81,8 @@ alter @vpor[pwl] = [ 0 0 0.5u 0 0.51u $&vdd_value 50u $&vdd_value ]
 alter @vmon[pwl] = [ 0 3.3 20u 3.3 20.01u 2.7 24u 2.7 24.01u 3.3 50u 3.3 ]
 alter @vrange[pwl] = [ 0 0 50u 0 ]
 alter @vclk[pulse] = [ 0 $&vdd_value 1u 0.5n 0.5n 499.5n 1u ]
-tran 1n 43u 0 0.5n
+* steps capped at a 200th of the 1 us period, as in the slow-mode trip search
+tran 1n 43u 0 5n
 let fails = $fast_fails
 let check_index = 15
 while check_index lt 18

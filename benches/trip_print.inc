@@ -3,6 +3,9 @@
 let error_mv = (trip_fast - nominal) * 1000
 let error_slow_mv = (trip_slow - nominal) * 1000
 let shift_mv = error_slow_mv - error_mv
+if stopped
+  echo "stopped_step = $&step"
+end
 if fast_inside
   echo "trip_fast_v = $&trip_fast"
   echo "error_mv = $&error_mv"

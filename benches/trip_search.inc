@@ -25,7 +25,8 @@ let bracket_ok = 0
 let widen_count = 0
 let half_width = 0.01
 let step = 0
-while step lt 40 and phase lt 4
+let stopped = 0
+while step lt 40 and phase lt 4 and stopped eq 0
   let tstop = (settle_cycles + 2) * period
   let sample_one = (settle_cycles + 0.5) * period
   let sample_two = (settle_cycles + 1.5) * period
@@ -34,16 +35,29 @@ while step lt 40 and phase lt 4
   alterparam period = $&period
   reset
   let print_step = period / 50
-  * steps capped at a 200th of the period; with a 50th, runs stopped now and then on
-  * 'timestep too small' at a string node just after a clock edge
-  let max_step = period / 200
+  * steps capped at a 50th of the period; against a 200th this moved no trip by more than one
+  * search step and halved the run time
+  let max_step = period / 50
+  set reached_text = "0"
   tran $&print_step $&tstop 0 $&max_step
+  let reached = time[length(time) - 1]
+  set reached_text = "$&reached"
   meas tran decision_one find v($decision_node) at=$&sample_one
   meas tran decision_two find v($decision_node) at=$&sample_two
   set decision_one_text = "$&decision_one"
   set decision_two_text = "$&decision_two"
   setplot const
   destroy all
+
+  * a transient that stopped early ends the search, and nothing is printed
+  if $reached_text lt tstop * 0.9999
+    let stopped = 1
+    let phase = 5
+    let fast_inside = 0
+    let bracket_ok = 0
+    set decision_one_text = "0"
+    set decision_two_text = "0"
+  end
 
   * below only when both of the last two decisions are below
   let is_below = ($decision_one_text gt half_vdd) and ($decision_two_text gt half_vdd)
@@ -96,17 +110,19 @@ while step lt 40 and phase lt 4
           let level = high
         end
       else
-        if is_below
-          let low = level
-        else
-          let high = level
-        end
-        let count = count + 1
-        let level = (low + high) / 2
-        if count ge 7
-          let trip_slow = (low + high) / 2
-          let bracket_ok = 1
-          let phase = 4
+        if phase eq 3
+          if is_below
+            let low = level
+          else
+            let high = level
+          end
+          let count = count + 1
+          let level = (low + high) / 2
+          if count ge 7
+            let trip_slow = (low + high) / 2
+            let bracket_ok = 1
+            let phase = 4
+          end
         end
       end
     end

@@ -16,8 +16,12 @@ xinn sn inn tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one switch, so both sides start together; 4 um is the two 2 um per-side switches it replaces
 
 * sense stage
-xsensepp dp fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, conducts only on a node well down
-xsensenp dn fn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xsensepp
+xsensepp dp fp cutp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, conducts only on a node well down
+xsensenp dn fn cutn vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xsensepp
+
+* cut the losing side's pull-up once the other side has decided
+xcutp cutp dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the sense width, small drop in series
+xcutn cutn dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as xcutp
 
 * clear the sense stage while both nodes are high
 xclearpa dp fp clearp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears dp while fp and fn are both high
@@ -34,10 +38,4 @@ xdrvpp reset_n dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 xdrvpn reset_n dp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum nmos for the skew
 xdrvnp set_n dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as xdrvpp
 xdrvnn set_n dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xdrvpn
-
-* wiring
-xwirefp fp vss cparasitic c=2f
-xwirefn fn vss cparasitic c=2f
-xwiredp dp vss cparasitic c=1f
-xwiredn dn vss cparasitic c=1f
 .ends

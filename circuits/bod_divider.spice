@@ -1,11 +1,11 @@
 .subckt bod_divider vmon range18 vref vtap vrefc vrst vss
 
 * divider string and its replica
-* The replica has both ends on vref, so it draws no current, and gives vrefc the same
-* impedance as vtap at every frequency to keep the comparator's kickback common mode.
+* The replica has both ends on vref, so it draws no current, and gives vrefc the impedance
+* of vtap, down to single units near the taps, to keep the comparator's kickback common mode.
 * Its capacitors return to vss, which is as quiet as vmon, to keep kickback off vref.
 xstring vmon tap24 tap43 vss vmon vss bod_string
-xreplica vref replica24 replica43 vref vss vss bod_string
+xreplica vref replica24 replica43 vref vss vss bod_replica
 
 * range inverter on vmon
 * minimum hv devices, static input

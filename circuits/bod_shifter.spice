@@ -33,11 +33,4 @@ xforce b vddok vrst vrst sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68
 * output
 xoutp out_n b vrst vrst sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 pf rises in about 1 ns
 xoutn out_n b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 pf falls in about 1 ns
-
-* wire loads
-xwirea a vss cparasitic c=2f
-xwireb b vss cparasitic c=2f
-xwireinb inb vss cparasitic c=2f
-xwirefoot foot vss cparasitic c=2f
-xwireok vddok vss cparasitic c=2f
 .ends

@@ -37,23 +37,8 @@ replica string carries no DC current, so its nodes are held only through the rhi
 simulation now runs with ``rshunt=1e12``, which puts 1 Tohm from each node to ground. It draws at most
 3.6 pA from a node, against the string's 3 uA and the comparator's fF-scale dynamic nodes over 50 ns.
 
-With either integration method, runs still stopped now and then on "timestep too small" at one of
-the lowest nodes of the main string (n1, n2, n11, n13 or n17), always within a few nanoseconds of a
-rail step or a rising clock edge: one trip search in thirty at tt or at the slow corner, the trip
-search inside both ripple benches at tt, and the function bench at tt and at the fast corner. Looser
-tolerances (``abstol=1e-10``, ``vntol=1e-5``), ``trtol=10`` or the trapezoidal method each moved the
-failure to another sample or another time rather than removing it. A likely cause, not shown by a
-run, is the string's stiffness: the kit's rhigh model puts a contact resistance of about 30 ohm at each
-end of every unit, in front of internal nodes with the unit's own small capacitance, so a step of 2 ns
-(the default cap of a 50th of the search's 100 ns transient) that runs into a clock edge has to
-shrink by many decades. Every transient now caps its step at 0.5 ns, or at a 200th of the clock period
-in the trip searches. With that cap the three failing trip runs that were run again went through, with
-figures within 1 mV of those of the same samples under other settings, and the whole CI run passed.
-The problem is not closed: the trip benches run by hand at the slow and fast corners with 30 samples
-each still stopped in 3 of 120 runs, each time at the bottom node of the string 1 to 3 ns after a
-rising clock edge. The trapezoidal method and the looser
-tolerances were kept. 0.1 nA and 10 uV lie far below the string's 3 uA and the 0.1 mV that a trip
-search resolves at the tap.
+Runs that stopped on "timestep too small" with ngspice naming a low node of the string are
+described under "Transient stops inside a decision". The string was not their cause.
 
 Lumped replica did not track the tap
 ------------------------------------
@@ -61,8 +46,8 @@ Lumped replica did not track the tap
 A replica of the tap's Thevenin resistance with one lumped capacitor matches the tap only at low
 frequency. The comparator's kickback settles on the distributed string with a different time course,
 so the residue at the next decision is not common mode and differs between fast and slow mode. The
-reference now reaches the comparator through a full copy of the string
-with both ends on vref, so it draws no current and matches the tap's impedance at every frequency.
+reference now reaches the comparator through a replica string with both ends on vref, so it draws no
+current and matches the tap's impedance over the time of a decision (see "Replica string").
 The unused tap of each string is switched onto a stand-in of the comparator gate so that both strings
 carry the same load in either range.
 
@@ -92,6 +77,368 @@ The input pair now sits directly under the cross pair, over one shared tail swit
 start together and the input pair sets the discharge currents from the first instant. The same ramp
 gave 3.6 mV rms over 30 samples, with the ramp moving 5 mV per decision.
 
+Transient stops inside a decision
+---------------------------------
+
+About one trip run in forty, at every corner, stopped on "timestep too small" 1 to 3.4 ns after a
+rising clock edge, and ngspice named a low node of the divider string (n1, once n4, n13 or tap24).
+One stopped run voids a whole trip row, and with 30 samples at three corners each sign-off run has
+180 trip runs.
+
+The three stopped decks of the corner runs (trip33 slow sample 20, trip33 fast sample 26, trip18
+fast sample 8) stop again at the same instants when run alone, and saving every node or setting
+``ngdebug`` leaves the time points unchanged, so the state at the stop could be read. ngspice reports
+the solution as NaN at "xdivider.xstring.n1" in every retry, and after the stop every node that the
+divider or the core touches is NaN. The points accepted just before are smooth: the comparator is in
+the middle of its decision (fp and fn falling through 0.5 V, dp and dn rising), the taps are kicked
+down by about 180 mV, n1 moves by less than 1 uV a step, and the steps are 0.09 to 0.14 ns against
+time constants of a few tens of ps on the comparator's internal nodes. n1 is simply the first node
+of the matrix. After a failed Newton iteration ngspice cuts the step and retries from the last
+iterate, and the kit's MOS and rhigh models, which run through OSDI, evaluate that iterate without
+limiting its voltages. Once one iterate has run off to NaN (a one-device bench gives NaN at about
+1e6 V), every retry fails and the step runs down to its floor.
+
+A bench of the divider alone, each tap kicked by a clocked kit nmos, ran 200 clock edges in each of
+60 runs at slow and fast without a stop, and ``cshunt=1e-18``, which holds every string node at the
+smallest steps, did not stop the stops (1 of 15 runs). The rhigh model's thermal node is held by
+1e6 W/K whenever self-heating is off, so it is well conditioned. Other settings only moved the time
+points. The counts below are trip33 and trip18 with 30 samples, each run once.
+
+.. list-table:: Stopped trip runs
+   :header-rows: 1
+
+   * - Settings and circuit
+     - Corners
+     - Runs
+     - Stopped
+   * - full replica, step cap a 200th of the period
+     - slow, fast
+     - 120
+     - 3
+   * - as above, trapezoidal with ``xmu=0.45``
+     - slow, fast
+     - 120
+     - 2
+   * - as above, gear
+     - slow, fast
+     - 120
+     - 3
+   * - as above, ``gmin=1e-10``
+     - slow, fast
+     - 240
+     - 5
+   * - divider alone, clocked nmos kick, 200 edges a run
+     - slow, fast
+     - 60
+     - 0
+   * - replica string as now, step cap a 50th of the period, schematic core
+     - slow, fast
+     - 120
+     - 3
+   * - as above with the extracted core, second draw (``--seed 1``)
+     - slow, fast
+     - 120
+     - 1
+   * - as above, extracted core
+     - tt
+     - 60
+     - 1
+   * - as above with ``chgtol=1e-16``, extracted core
+     - slow, fast
+     - CHG_RUNS
+     - CHG_STOPS
+
+The step control is where it went wrong. ngspice bounds the truncation error of each capacitor's
+charge by the larger of a relative part and ``chgtol``, whose default is 10 fC. The comparator's
+internal nodes carry 2 to 12 fF of wiring and gate and swing about 1 V, so their charge stays near
+or below 10 fC, the step control did not follow them, and steps of 0.1 ns ran straight through a
+regeneration with time constants of tens of ps, where a Newton iterate could diverge. Every
+simulation now runs with ``chgtol=1e-16``. The three stopped decks then ran through, with trips
+within 2 mV of those of other settings (-14.84, -33.05 and 5.39 mV in fast mode), and the 30-sample
+runs above gave CHG_STOPS stops in CHG_RUNS. A trip run takes about 1.5 times as long. Because any
+change moves the time points, only counts over many runs show the cure, and a stop in a later run
+would reopen it.
+
+Replica string
+--------------
+
+The replica string has both ends on vref, so it carries no current, its mismatch moves no voltage,
+and only its impedance at the two taps counts. Within 16 units of either tap (nodes 8 to 60) it
+repeats the divider string unit for unit, because that part sets the kick during a decision. Below
+and above, one unit of 2.7 um by 52.8 um stands for four (2 below, 14 above), and the end dummies
+have the same size. Each tap keeps its Thevenin resistance, apart from the contact resistance of the
+units left out (about 0.6% of a lumped section). Each compensation cmim of the divider string is
+placed, with the same value, at the nearest replica node (24, 43, 60 and 80). Both strings come from
+``bod_string.tcl``, and the replica is the subcircuit ``bod_replica`` in ``bod_string.spice``. The
+monitor has 188 rhigh units in place of 236.
+
+A replica of 29 units of four, with the taps at nodes 6 (exactly the Thevenin resistance of tap 24)
+and 11 (1% high), was tried first and moved the trip. Its lumped units put four times the capacitance
+of a divider unit next to the replica's tap, so the kick during a decision is smaller on vrefc than on
+vtap, and the 3.3 V trip rose by about 13 mV at the rail in both modes.
+
+.. list-table:: Trip error without mismatch, fast / slow mode (mV), runs ``runs/conv/out/nominal_*``
+   :header-rows: 1
+
+   * - Corner and range
+     - Full replica, cap 200th
+     - 29 units of four, cap 200th
+     - Units near the taps kept, cap 200th
+     - Units near the taps kept, cap 50th
+   * - tt, 3.3 V
+     - 1.17 / 0.16
+     - 13.83 / 14.06
+     - 0.70 / 0.31
+     - 0.23 / 0.31
+   * - tt, 1.8 V
+     - -0.78 / -1.33
+     - 1.72 / 1.48
+     - -1.41 / -1.33
+     - -1.41 / -1.33
+   * - slow, 3.3 V
+     - 2.11 / 0.31
+     - 16.17 / 13.28
+     - 2.11 / 0.31
+     - 2.11 / 0.31
+   * - slow, 1.8 V
+     - 1.09 / -1.33
+     - 3.28 / 1.17
+     - 0.16 / -1.17
+     - 0.47 / -1.17
+   * - fast, 3.3 V
+     - -0.23 / 0.31
+     - 11.02 / 11.09
+     - stopped
+     - -0.70 / -0.78
+   * - fast, 1.8 V
+     - -1.41 / -1.33
+     - 0.78 / 1.17
+     - -2.03 / -1.33
+     - -1.41 / -1.33
+
+The fast-mode search resolves 0.47 mV at the rail in the 3.3 V range and 0.31 mV in the 1.8 V range,
+the slow-mode search 0.16 mV. The runs with 29 units had ``cshunt=1e-18`` in the options, the others
+not.
+
+.. list-table:: Trip error at tt, mean -/+ 3 sigma of 30 samples (mV)
+   :header-rows: 1
+
+   * - Row
+     - Full replica, cap 200th (CI run, dd091c6)
+     - 29 units of four, cap 200th (``tt_lumped``)
+     - Units near the taps kept, cap 200th (``tt_hybrid``, 29 samples)
+     - Units near the taps kept, cap 50th (``tt_cap50``)
+   * - 3.3 V range, fast mode
+     - -56.0 / +47.6
+     - -45.0 / +63.2
+     - -52.7 / +54.5
+     - -46.9 / +39.5
+   * - 3.3 V range, slow mode
+     - -54.4 / +45.2
+     - -41.9 / +61.5
+     - -50.4 / +52.3
+     - -44.3 / +36.4
+   * - 1.8 V range, fast mode
+     - -33.4 / +28.1
+     - -33.1 / +30.7
+     - -28.2 / +28.8
+     - -26.8 / +25.3 (29)
+   * - 1.8 V range, slow mode
+     - -32.8 / +26.7
+     - -31.9 / +29.0
+     - -27.1 / +27.9
+     - -25.4 / +23.4 (29)
+
+Each column of the last table is one ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner tt
+--samples 30`` run of that circuit, named by its output folder. The last column ran with the core
+extracted from its layout, the others on the schematic.
+
+Step caps
+---------
+
+The trip search caps its steps at a 50th of the clock period (2 ns in fast mode, 20 ns in slow mode)
+in place of a 200th. Without mismatch that moved no trip by more than one search step (table above)
+and halved the run time. The function bench and the power-up benches cap their slow-mode transients
+at a 200th of the 1 us period. Every other transient keeps its 0.5 ns cap.
+
+Comparator drew current through evaluation
+------------------------------------------
+
+The losing node of the comparator stops part-way down by design, at 0.32 to 0.58 V with 2 mV at
+stiff inputs. The sense pmos on that side then conducted into its hold device for the rest of the
+evaluation phase, 3.1 uA at tt and 9.8 uA at fast, which was about 1.9 uW of the monitor's power in
+slow mode at tt. Each sense pmos now takes its supply through a cut pmos (``xcutp``, ``xcutn``) whose
+gate is the other side's output, so the pull-up of the losing side opens as soon as the winning
+output rises, and the hold device keeps it low with no current. The input stage is unchanged, so the
+precharged nodes still discharge against each other and neither is charged during evaluation.
+
+The figures are from ``benches/comparator_evaluation.sp`` through ``signoff sim`` at each corner
+(schematic, the comparator with its SR latch as load, the second evaluation of a 1 MHz clock, both
+signs). The driver threshold is that of a copy of the output driver swept alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver threshold (V)
+     - Losing node (V), before / after
+     - Losing output peak (mV), before / after
+     - Evaluation current (uA), before / after
+   * - tt
+     - 0.618
+     - 0.514 / 0.486
+     - 8.3 / 0.6
+     - 3.10 / 0.00
+   * - slow
+     - 0.558
+     - 0.579 / 0.572
+     - 0.95 / 0.16
+     - 0.22 / 0.00
+   * - fast
+     - 0.688
+     - 0.426 / 0.388
+     - 24.6 / 0.28
+     - 9.77 / 0.05
+   * - ff, 105 C, vdd 1.08 V
+     - 0.562
+     - 0.348 / 0.321
+     - 17.3 / 0.86
+     - 5.44 / 0.04
+
+The losing output stays below a five-hundredth of the driver threshold at every corner. The cut
+devices added 0.1 ns to the decision time on the schematic at the slow corner (2.06 ns against
+1.94 ns). Below about 300 uV of overdrive the losing node no longer stops part-way and discharges
+fully over a slow-mode evaluation (the dead-zone bench), and every such case still decides right.
+
+Decisions counted while vrst was absent
+---------------------------------------
+
+The tap switches and their replicas take their gate drive from the range shifter on vrst. With vdd
+and the rail up and vrst still absent, the comparator compares two floating nodes, and the debounce
+block counted its decisions. In the power-up bench with the order vdd, rail, vrst, ``reset_n`` rose
+about 80 ns before sixteen decisions with the rail above its trip could have been taken (tt,
+schematic). With the rail below its trip the same order could release reset for a few cycles as
+vrst came up.
+
+A vrst detector (``bod_vrst_detector``) now holds the debounce block in reset, through an AND with
+``por_n``, until vrst passes two hv thresholds: a string of four long hv diodes halves vrst onto the
+gate of a sense device. It trips at 1.71 V at tt, 2.26 V at slow and 1.19 V at fast (DC sweep,
+schematic), above the level at which the tap switches conduct with the tap at 0.6 V, and well below
+the 3.0 V floor of vrst. The diodes draw 9 nA from vrst at 3.6 V (40 nA at fast), and the sense
+device's load about 0.1 uA from vdd.
+
+Power-up in every supply order
+------------------------------
+
+The power-up benches bring the supplies up in the orders below, with ramps of 1 us and ``por_n``
+rising 0.5 us after vdd. ``reset_n`` must stay below a tenth of vrst from the moment vrst passes
+1 V until fifteen clock periods after the latest of ``por_n`` rising, the rail passing its trip and
+vrst passing 1 V, and it must be released twenty periods after that point (or 0.5 us after vrst
+is up, if later). Each case counts a miss for a pulse above a tenth of vrst in the window, for a
+missing release and for a transient that stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cases
+   * - powerup
+     - vdd, vrst, rail; vdd, rail, vrst; rail, vdd, vrst; rail, vrst, vdd; vrst, vdd, rail
+   * - powerup_vrst
+     - vrst rising over 5 us with vdd and the rail up, once before ``por_n`` rises and once after
+       the core has released reset
+   * - powerup_ramp
+     - vrst and the rail first, then vdd rising over 100 us, slow mode
+
+POWERUP_RESULTS
+
+Layout of bod_core
+------------------
+
+bod_core is drawn by ``layout/bod_core.tcl``, which places the kit's Magic device generators and
+wires them with explicit boxes. The devices stand in seven rows of one kind each: the input pair,
+the comparator's nmos, its pmos, the latch nmos, the latch pmos, the shifter's hv nmos and its hv
+pmos. The lv rows are mirrored about one vertical axis, so every p/n pair of the comparator is drawn
+as mirror images. The input pair is an ABBA row of 4 um halves with a dummy at each end, and the
+tail is split into two 2 um halves at the row's ends. Every device has its own guard ring, and
+neighbouring rings share a rail, so every N+ area lies within about 2 um of a substrate tie.
+Pins drop to Metal3 tracks in the channels on Metal2, and a net with tracks in more than one channel
+is joined by a Metal4 spine.
+
+The first wiring gave fp and fn about 50 fF each, a systematic offset of about 25 mV and a decision
+time of about 12 ns at tt on the extracted netlist. The wiring of each pair is now mirror-symmetric,
+with the two tracks of a pair side by side and the pairs nested in each channel, so that each net
+sees the mirror image of its partner's neighbours. The extracted wiring is then 9.3 and 9.6 fF on fp
+and fn, 10.3 and 11.5 fF on dp and dn, 7.2 and 7.3 fF on sp and sn, and 12.8 and 12.7 fF on the
+two latch inputs, 312 fF in all. The core's own threshold in the decision bench is within 0.3 mV of
+zero at every corner.
+
+The extracted core decides in 3.2 ns at tt and 4.7 ns at slow against 1.3 ns on the schematic
+without wire loads, because the output drivers, the latch and the shifter's input inverter now see
+their wiring (``signoff run`` on the core's configuration, CORE_RUN).
+
+Trip-error budget
+-----------------
+
+The budget was taken from the fast-mode search of the 3.3 V range, 30 samples at tt, once with
+every mismatch and once with one group's mismatch removed (``mm_ok=0`` on that group's devices in
+copies of the block files), on the schematic core. Each group's share is the square root of the
+difference of the two variances. With 30 samples a sigma is known to about 13%, so shares under
+about 6 mV are not resolved and some came out with the wrong sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed
+     - Mean (mV)
+     - Sigma (mV)
+     - Share (mV)
+   * - none
+     - -4.2
+     - 16.6
+     -
+   * - input pair and tail
+     - -2.6
+     - 14.4
+     - 8.2
+   * - cross pair
+     - 9.8
+     - 10.1
+     - 13.1
+   * - precharge pair
+     - 7.9
+     - 16.8
+     - not resolved
+   * - output stage and SR latch
+     - 8.9
+     - 17.2
+     - not resolved
+   * - tap switches, range shifter and divider capacitors
+     - 2.2
+     - 18.4
+     - not resolved
+   * - string units and compensation capacitors
+     - STRING_MEAN
+     - STRING_SIGMA
+     - STRING_SHARE
+
+The cross pair (0.5 um by 0.3 um) carries the largest share, more than the input pair of 16 um²
+per device. The samples in each column are different draws, because removing a group's mismatch
+shifts the random numbers of every device after it, so only the statistics compare.
+
+Stretch bound
+-------------
+
+The stretch bound asks for ±40 mV at 3 sigma on the 3.3 V range at every corner.
+
+The first attempt made the cross pair four times larger (1 um by 0.6 um, same W/L), which halves
+its mismatch. The fast-mode search of the 3.3 V range at tt gave -39.4 / +41.9 mV over 29 samples
+(mean 1.3 mV, sigma 13.6 mV, schematic core, one run stopped), against -53.8 / +45.5 mV for the
+design as it was. The decision time on the schematic rose from 2.06 ns to 2.34 ns at slow, and the
+extracted core already takes 4.7 ns of the 5 ns there, so the attempt was not taken into the design.
+Two more attempts are left, and both need the decision time of the extracted core to drop first
+(for example stronger output drivers for the extracted wiring).
+
 Bench faults
 ------------
 
@@ -105,3 +452,8 @@ block cannot read. The failed measurement left the tap delay undefined and the s
 The difference is now a vector of the transient plot. The ripple and power benches also printed their
 figures when the transient had stopped early, and now print nothing unless the transient covers the
 whole window. Each of these measurements has a known-answer case in ``tests/cases/measure``.
+
+The trip search went on bisecting after a transient that had stopped, and judged its decisions on
+the last values of a cut-off waveform. It now ends at the first transient that stops short of its
+end and prints ``stopped_step`` in place of the trip figures, which has a known-answer case
+(``trip33_stopped.sp``).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 who worked concrete cases through it by hand. A second reading of the plan later added three cases
-(S1 to S3). Every fix below is in the design. No requirement was eased for any of them.
+(S1 to S3), and a review of the first landing added five (L1 to L5). Every fix below is in the
+design. R7 needs none, and the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +20,11 @@ who worked concrete cases through it by hand. A second reading of the plan later
        stiff reference has recovered, which moves the trip by 34 to 54 mV at the rail and makes the
        fast-mode and slow-mode trips differ by about 37 mV.
      - serious
-     - The reference reaches the comparator through a full replica of the string in the same rhigh
+     - The reference reaches the comparator through a replica of the string in the same rhigh
        units, with both ends on vref and the same tap switches and capacitors, so kickback and its
        residue are common mode. The trip is measured in both clock modes.
-     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow (30 samples at tt in CI, at
-       slow and fast with signoff sim);
-       mode_shift_mv printed by trip33 and trip18
+     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow (30 samples at every
+       corner); mode_shift_mv printed by trip33 and trip18
    * - R2
      - Narrow rhigh units (about 2 um²) give 3.85% unit mismatch and 0.70% on the 24/116 ratio, so the
        divider alone takes 69 mV of the 75 mV budget at 3 sigma.
@@ -134,3 +134,44 @@ who worked concrete cases through it by hand. A second reading of the plan later
      - The response bench places the crossing 1, 3, 5 and 8 ns after the clock edge, judges every case,
        and counts the cases in which that edge still decided above, which must be at least one.
      - reset_time, response_late_phase
+   * - L1
+     - The trip rows' 30 mismatch samples were drawn at tt alone, while the specification bounds the
+       trip error at every corner.
+     - serious
+     - The six trip rows now list the three corners, so every sign-off run draws 30 samples at tt,
+       slow and fast (180 trip runs).
+     - trip_error_33, trip_error_33_slow, trip_error_18, trip_error_18_slow at every corner
+   * - L2
+     - About one trip run in forty at the slow and fast corners stopped on "timestep too small", and
+       one stopped sample voids its whole row. The trip search also went on bisecting after a
+       transient that had stopped.
+     - serious
+     - The step control did not follow the comparator's internal nodes, whose charge is below
+       ngspice's default charge tolerance, and Newton diverged inside a decision. Every simulation
+       now runs with ``chgtol=1e-16``. The trip search ends at the first transient that stops and
+       prints no trip figure.
+     - the trip rows at every corner; ``trip33_stopped.sp`` of the measurement tests
+   * - L3
+     - Sampling slow and fast adds 120 trip runs to a sign-off run that already took 26 to 33 minutes.
+     - minor
+     - The replica string keeps single units only within 16 units of each tap (188 rhigh units in
+       place of 236), the trip search caps its steps at a 50th of the clock period, and the two
+       configurations run at once.
+     - CI wall time (design notes, bench times)
+   * - L4
+     - Only one power-up order was run. With vdd and the rail up before vrst, the comparator read two
+       floating nodes and the debounce block counted its decisions, so reset was released about
+       80 ns before sixteen decisions with the tap connected could have been taken.
+     - serious
+     - A vrst detector holds the debounce block's reset until vrst passes two hv thresholds, above the
+       level at which the tap switches conduct. Five more orders, a 100 us vdd ramp and vrst rising
+       under a live core are run at every corner.
+     - powerup_order, powerup_vrst, powerup_ramp at every corner
+   * - L5
+     - The sense pmos of the losing side conducted into its hold device through the whole evaluation
+       phase, 3.1 uA at tt and 9.8 uA at fast with 2 mV at stiff inputs.
+     - minor
+     - A cut pmos in series with each sense pmos, gated by the other side's output, opens once the
+       winning side has risen. The evaluation current is below 0.1 uA at every corner and the losing
+       output peaks below 1 mV against a driver threshold of 0.56 to 0.69 V.
+     - ``benches/comparator_evaluation.sp`` at tt, slow and fast; power; decision_time

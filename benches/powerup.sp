@@ -1,0 +1,45 @@
+whole monitor through the supply orders other than vrst, rail, vdd
+.param range18=0 period=100n
+.include ../circuits/bod_monitor.spice
+.include ../build/logic/bod_debounce.spice
+
+* cases: five orders of vrst, vdd and the rail, then vrst rising over 10 us with vdd and the
+* rail up, once before por_n rises and once after release
+.control
+let case_count = 5
+let vrst_starts = vector(5) * 0
+let vrst_ramps = vector(5) * 0 + 1u
+let vdd_starts = vector(5) * 0
+let vdd_ramps = vector(5) * 0 + 1u
+let vmon_starts = vector(5) * 0
+let periods = vector(5) * 0 + 100n
+let por_delays = vector(5) * 0 + 0.5u
+let drive_level = 1
+
+* vdd, vrst, rail
+let vdd_starts[0] = 0.2u
+let vrst_starts[0] = 1.7u
+let vmon_starts[0] = 3.2u
+
+* vdd, rail, vrst
+let vdd_starts[1] = 0.2u
+let vmon_starts[1] = 1.7u
+let vrst_starts[1] = 3.2u
+
+* rail, vdd, vrst
+let vmon_starts[2] = 0.2u
+let vdd_starts[2] = 1.7u
+let vrst_starts[2] = 3.2u
+
+* rail, vrst, vdd
+let vmon_starts[3] = 0.2u
+let vrst_starts[3] = 1.7u
+let vdd_starts[3] = 3.2u
+
+* vrst, vdd, rail
+let vrst_starts[4] = 0.2u
+let vdd_starts[4] = 1.7u
+let vmon_starts[4] = 3.2u
+.endc
+.include powerup.inc
+.end
