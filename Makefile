@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all logic demo test measure-tests signoff clean blocks crossings rules-tests rules
+.PHONY: all logic demo test measure-tests signoff clean blocks crossings rules-tests rules pending
 
 all: logic layout
 
@@ -43,7 +43,12 @@ signoff: all
 	done; \
 	exit $$status
 
-test: measure-tests rules-tests rules signoff
+# every open item, whatever the run below finds
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pending measure-tests rules-tests rules signoff
 
 # block benches, outside CI; each writes its record, failures too
 BLOCK_CONFIG := benches/blocks.toml

@@ -143,10 +143,10 @@ points. The counts below are trip33 and trip18 with 30 samples, each run once.
      - tt
      - 60
      - 1
-   * - as above with ``chgtol=1e-16``, extracted core
-     - slow, fast
-     - CHG_RUNS
-     - CHG_STOPS
+   * - as above with ``chgtol=1e-16``, extracted core (the CI run of b42dcc8)
+     - tt, slow, fast
+     - 180
+     - 0
 
 The step control is where it went wrong. ngspice bounds the truncation error of each capacitor's
 charge by the larger of a relative part and ``chgtol``, whose default is 10 fC. The comparator's
@@ -155,9 +155,12 @@ or below 10 fC, the step control did not follow them, and steps of 0.1 ns ran st
 regeneration with time constants of tens of ps, where a Newton iterate could diverge. Every
 simulation now runs with ``chgtol=1e-16``. The three stopped decks then ran through, with trips
 within 2 mV of those of other settings (-14.84, -33.05 and 5.39 mV in fast mode), and the 30-sample
-runs above gave CHG_STOPS stops in CHG_RUNS. A trip run takes about 1.5 times as long. Because any
+sign-off run of commit b42dcc8 finished all 180 trip runs. The same slow and fast runs through
+``signoff sim`` draw the same samples and gave the same figures, so they are not counted twice. A
+trip run takes about 1.5 times as long. Because any
 change moves the time points, only counts over many runs show the cure, and a stop in a later run
-would reopen it.
+would reopen it. A second draw of 120 runs at slow and fast (``--seed 1``) was started but did not
+run before the end of the work, so the cure rests on the 180 runs of one draw.
 
 Replica string
 --------------
@@ -261,6 +264,87 @@ in place of a 200th. Without mismatch that moved no trip by more than one search
 and halved the run time. The function bench and the power-up benches cap their slow-mode transients
 at a 200th of the 1 us period. Every other transient keeps its 0.5 ns cap.
 
+Bench run times
+---------------
+
+The table gives the wall time of each run in the CI run of commit b42dcc8 on the 8-core machine, from
+the start and end times of each run's files, with eight runs at a time (the trip runs at tt shared
+the machine with other work at the start). The whole ``.ci/run`` took 5618 s (94 minutes), of which ``signoff run`` of the
+monitor's configuration took 5051 s for its rows and 520 s for the planted fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - slow (min)
+     - fast (min)
+     - Runs
+   * - trip33, one sample
+     - 2.9
+     - 1.3
+     - 1.3
+     - 30 a corner
+   * - trip18, one sample
+     - 1.1
+     - 0.9
+     - 0.9
+     - 30 a corner
+   * - decision
+     - 3.3
+     - 3.4
+     - 3.5
+     - 1 a corner
+   * - ripple33
+     - 19.6
+     - 20.4
+     - 19.8
+     - 1 a corner
+   * - ripple18
+     - 20.4
+     - 19.1
+     - 20.0
+     - 1 a corner
+   * - response
+     - 13.8
+     - 13.6
+     - 13.4
+     - 1 a corner
+   * - function
+     - 20.8
+     - 21.1
+     - 19.7
+     - 1 a corner
+   * - collapse
+     - 18.3
+     - 19.4
+     - 18.3
+     - 1 a corner
+   * - power
+     - 16.6
+     -
+     -
+     - 1
+   * - powerup
+     - 13.9
+     - 13.8
+     - 13.7
+     - 1 a corner
+   * - powerup_vrst
+     - 8.4
+     - 8.5
+     - 8.4
+     - 1 a corner, and again under the planted fault
+   * - powerup_ramp
+     - 4.9
+     - 4.4
+     - 5.1
+     - 1 a corner
+
+The trip runs take about 250 core-minutes of the roughly 640, and the ripple, function and
+collapse benches most of the rest. The 45-minute aim is missed. The next cuts are a 1 ns step cap
+in the ripple benches' 200-cycle window and a shorter function bench, neither tried yet.
+
 Comparator drew current through evaluation
 ------------------------------------------
 
@@ -350,7 +434,10 @@ missing release and for a transient that stopped.
    * - powerup_ramp
      - vrst and the rail first, then vdd rising over 100 us, slow mode
 
-POWERUP_RESULTS
+In the CI run of commit b42dcc8 every case passed at tt, slow and fast, on the extracted core: 0
+misses in each of the three benches at each corner. In the runs of the same cases through ``signoff sim``
+before the CI run (tt with the schematic core, slow with the extracted core), the highest
+``reset_n`` inside a window stayed at least 0.09 V below a tenth of vrst.
 
 Layout of bod_core
 ------------------
@@ -375,7 +462,7 @@ zero at every corner.
 
 The extracted core decides in 3.2 ns at tt and 4.7 ns at slow against 1.3 ns on the schematic
 without wire loads, because the output drivers, the latch and the shifter's input inverter now see
-their wiring (``signoff run`` on the core's configuration, CORE_RUN).
+their wiring (``signoff run signoff/lawful_rail_core.toml`` in the CI run of commit b42dcc8).
 
 Trip-error budget
 -----------------
@@ -418,11 +505,14 @@ about 6 mV are not resolved and some came out with the wrong sign.
      - 18.4
      - not resolved
    * - string units and compensation capacitors
-     - STRING_MEAN
-     - STRING_SIGMA
-     - STRING_SHARE
+     - -5.8
+     - 17.8
+     - not resolved
 
-The cross pair (0.5 um by 0.3 um) carries the largest share, more than the input pair of 16 um²
+The string row ran later, on the extracted core and the present replica, where the same search
+with every mismatch gave a mean of -3.8 mV and a sigma of 14.2 mV. The string's expected share, from
+the ratio sigma of 0.16%, is about 4.6 mV, below what 30 samples resolve. The cross pair (0.5 um by
+0.3 um) carries the largest share, more than the input pair of 16 um²
 per device. The samples in each column are different draws, because removing a group's mismatch
 shifts the random numbers of every device after it, so only the statistics compare.
 

@@ -48,7 +48,7 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit CI_COMMIT (`.ci/run`, which runs
+Every figure below is from the CI run on a clean clone of commit b42dcc8 (`.ci/run`, which runs
 `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`), with bod_core
 extracted from its layout (capacitance only) and the rest of the monitor as schematic with wire
 estimates, the logic as transistors. The trip rows give the mean minus and plus three standard
@@ -56,9 +56,38 @@ deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V,
 slow (ss, 1.08 V, -40 C, vrst 3.6 V, wcs passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs
 passives).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| trip error, 3.3 V range, fast mode (mV) | within ±75 | −46.4 / +38.7 | −42.2 / +46.5 | −50.9 / +37.4 | met |
+| trip error, 3.3 V range, slow mode (mV) | within ±75 | −44.1 / +36.2 | −42.0 / +42.0 | −45.7 / +33.5 | met |
+| trip error, 1.8 V range, fast mode (mV) | within ±45 | −27.6 / +25.0 | −25.3 / +30.1 | −29.8 / +24.4 | met |
+| trip error, 1.8 V range, slow mode (mV) | within ±45 | −26.5 / +23.4 | −26.1 / +27.1 | −27.1 / +21.5 | met |
+| stretch: trip error, 3.3 V range, both modes (mV) | within ±40 | as above | as above | as above | missed at every corner (stretch row, gates nothing) |
+| decision time, 2 mV overdrive (ns), core configuration | under 5 | 3.196 | 4.697 | 2.639 | met |
+| false resets under core-supply ripple, 3.3 V range | 0 | 0 | 0 | 0 | met |
+| false resets under core-supply ripple, 1.8 V range | 0 | 0 | 0 | 0 | met |
+| reset time after a step through the trip (ns) | at most 400 | 255.23 | 256.48 | 256.11 | met |
+| response cases that waited a full clock period | at least 1 | 4 | 4 | 4 | met |
+| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 18.16 | | | met |
+| whole monitor function, missed expectations | 0 | 0 | 0 | 0 | met |
+| collapse cases without reset in 400 ns | 0 | 0 | 0 | 0 | met |
+| power-up, five supply orders, misses | 0 | 0 | 0 | 0 | met |
+| power-up, vrst rising under a live core, misses | 0 | 0 | 0 | 0 | met |
+| power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
+| model against transistors, trip (mV) | within ±10 | | | | not built (pending) |
+| logic bench failures, flow violations and slack | 0, 0, ≥ 0 | | | | not built (pending) |
 
-Everything still open is listed in `signoff/pending`: the model, the logic's benches and flow, the
+The trip rows give the mean minus and plus three standard deviations of 30 samples. The decision
+time is the worse of the two signs. The rows from function on, and the trip, ripple and response
+rows, simulate the whole monitor with the core extracted. The core's own configuration also passes
+DRC (no violation) and LVS (50 devices, 9 ports), with 312 fF of extracted wiring and an area of
+12511 um². The planted faults (a crossed input-pair drain in the layout, and a vrst detector whose
+sense device sits on the wrong tap of its diode string) were caught by LVS and by the powerup_vrst
+row.
+
+That CI run ended SIGNOFF OPEN for the monitor's configuration (only pending rows failed) and
+SIGNOFF PASS for the core's, and took 94 minutes on 8 cores, over the 45-minute aim (design notes,
+bench run times). Everything still open is listed in `signoff/pending`, which `make test` prints first: the model, the logic's benches and flow, the
 two faults that come with them, the datasheet, and the stretch rows.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
