@@ -1,6 +1,6 @@
-* supplies come up in the order and at the rates that each case gives; reset_n must stay
-* below a tenth of vrst from the moment vrst can drive it until por_n has risen and sixteen
-* decisions above the trip have been seen, and must be released a few cycles later
+* reset_n must stay below a tenth of vrst from the moment vrst can drive it until por_n has
+* risen and sixteen decisions above the trip can have been seen, and be released twenty
+* periods after that
 xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
 cload reset_n 0 1p
 

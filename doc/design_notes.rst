@@ -345,6 +345,363 @@ The trip runs take about 250 core-minutes of the roughly 640, and the ripple, fu
 collapse benches most of the rest. The 45-minute aim is missed. The next cuts are a 1 ns step cap
 in the ripple benches' 200-cycle window and a shorter function bench, neither tried yet.
 
+Block benches and the crossings of the ranges
+---------------------------------------------
+
+The block benches of the shifter, the divider and the comparator with its latch are run through
+``signoff sim`` on their own configuration, ``benches/blocks.toml``. It is of kind models, carries the
+same ``[models]``, ``[library]`` and ``[spice]`` settings as ``signoff/lawful_rail.toml``, and does not
+include the locked limits. It lies outside the CI glob, so CI never runs it. Each bench has rows of the
+project's own where the bench has a clear pass criterion, and ``signoff sim`` judges those rows at every
+corner that it runs. All figures below are from the schematic netlists.
+
+Corners
+~~~~~~~
+
+The signed-off corners tt, slow and fast are copied from the limits. The four crossings are the
+corners that the specification's ranges allow but the signed-off corners do not reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature
+     - vdd
+     - vrst
+     - res, cap, hbt
+     - Why it is hard
+   * - cold_high
+     - ss
+     - -40 C
+     - 1.32 V
+     - 3.0 V
+     - wcs
+     - slow and cold devices with the largest core swing against the lowest reset-domain supply
+   * - hot_low
+     - ff
+     - 105 C
+     - 1.08 V
+     - 3.6 V
+     - bcs
+     - most leakage, lowest core swing against the highest reset-domain supply (shifter ratio)
+   * - slow_mos_fast_passives
+     - ss
+     - -40 C
+     - 1.08 V
+     - 3.0 V
+     - bcs
+     - weakest gate drive in both domains (tap switches on 3.0 V, comparator on 1.08 V) beside the
+       lowest string resistance and capacitance
+   * - fast_mos_slow_passives
+     - ff
+     - 105 C
+     - 1.32 V
+     - 3.6 V
+     - wcs
+     - most leakage into the highest string resistance, and the fastest kickback into the slowest tap
+
+Commands
+~~~~~~~~
+
+``make blocks`` runs every block bench at tt::
+
+    signoff sim benches/blocks.toml shifter_levels shifter_detector shifter_power_sequence \
+        divider_static divider_step divider_collapse divider_kickback comparator_decision \
+        comparator_deadzone --corner tt -j 2
+
+``make crossings`` runs the shortest bench of each block at the four crossings::
+
+    signoff sim benches/blocks.toml shifter_levels divider_step comparator_decision \
+        --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 2
+
+The shortest benches were picked from the run times at tt: shifter_levels (28 s against 37 s and
+69 s), divider_step (16 s against 29 s to 72 s) and comparator_decision (about 60 s against about
+4 minutes for the dead-zone bench). Each target writes the output of ``signoff sim`` and its table to
+``build/records/blocks.txt`` or ``build/records/crossings.txt``, failures and benches that stopped
+included, and exits non-zero if any row is missed or not measured.
+
+Bench changes
+~~~~~~~~~~~~~
+
+Three faults were found by reading the benches, none in the blocks:
+
+- comparator_decision timed each sign with ``meas ... when``, and a sign that failed to decide would
+  have kept the other sign's time. It now prints a time only when the latch started opposite and
+  ended decided within a transient that reached its end, and prints ``misses``.
+- comparator_deadzone started ``deadzone_mv`` at 0, so a comparator that failed even at 3 mV would
+  have printed the best figure. It now starts at the search bracket of 20 mV, prints in uV
+  (``deadzone_uv``) and counts transients that stopped early (``stopped_runs``).
+- shifter_levels printed no levels. It now prints the highest reset_n in reset (``out_low_mv``) and
+  how far reset_n stays below vrst when released (``out_high_below_vrst_mv``).
+
+The first ``make blocks`` run (19:05 UTC, ``-j 1``) failed on slips in those edits (the starting
+latch state of each sign inverted, ``<`` in a ``let`` expression, the two windows of shifter_levels
+swapped, and the dead zone printed in mV, where 0.001 looked like a missing prefix). They were mended
+before the runs recorded below.
+
+Two benches were deleted. comparator_devices printed only DC tables of single sg13_lv devices and of
+one rhigh unit, no figure of any block. comparator_stage measured the switching threshold of three
+inverters, none of which is the comparator's present sense stage (a weak pmos against the stacked
+clear devices and the hold device). The dead-zone bench now covers that stage, since it records the
+losing side's sense output in every case.
+
+Results
+~~~~~~~
+
+The figures below come from ``make blocks`` (started 20:09:50 UTC) and ``make crossings`` (started
+20:13:23 UTC) on the working tree of commit 2fcc855 with the comparator's cut devices on the sense
+stage, the lumped replica string of the divider and the regenerated ``bod_string.spice`` (files of
+19:17, 19:27 and 19:55 UTC). Each record file lists the checksums of ``circuits/*.spice`` as simulated.
+Every row passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Result
+   * - shifter_levels
+     - tt
+     - release 1.61 ns, assert 1.91 ns, vrst current 125.6 nA in both states, reset_n within 1 nV of
+       its rail in both states
+     - pass
+   * - shifter_detector
+     - tt
+     - reset_n released at vdd 0.858 V, asserted at 0.796 V
+     - pass
+   * - shifter_power_sequence
+     - tt
+     - released at vdd 0.863 V and 0.863 V, asserted at 0.793 V, reset_n at most 1.6 uV while it must
+       be low, reset 55 ns after a sudden loss of vdd
+     - pass
+   * - divider_static
+     - tt
+     - trip 2.9003 V and 1.6188 V, reference offset -34 uV and -47 uV, 13.59 uW from the rail at 3.3 V
+     - pass
+   * - divider_step
+     - tt
+     - crossing 8.99 ns (3.3 to 2.85 V), 4.99 ns (2.95 to 2.85 V), 8.01 ns (1.8 to 1.57 V), 5.22 ns
+       (1.67 to 1.57 V); highest vtap - vrefc after each crossing -8.66, -10.07, -17.31, -17.79 mV
+     - pass
+   * - divider_collapse
+     - tt
+     - vtap - vrefc -607 and -620 mV 100 ns into the collapse, -600 mV after 4 us, chosen switch gates
+       at 3.3 V
+     - pass
+   * - divider_kickback
+     - tt
+     - residue before the 21st decision -0.009 mV (3.3 V range) and 0.103 mV (1.8 V range)
+     - pass
+   * - comparator_decision
+     - tt
+     - threshold 0.005 mV, decision 1.36 and 1.42 ns, losing node down to 0.479 V
+     - pass
+   * - comparator_deadzone
+     - tt
+     - threshold 0.0002 mV, both signs right down to 1 uV, no case with both outputs low
+     - pass
+   * - shifter_levels
+     - cold_high
+     - release 1.79 ns, assert 2.08 ns, vrst current 68.4 nA
+     - pass
+   * - shifter_levels
+     - hot_low
+     - release 1.56 ns, assert 1.86 ns, vrst current 177.6 nA, vdd current 12.2 nA in reset, reset_n
+       0.22 uV in reset
+     - pass
+   * - shifter_levels
+     - slow_mos_fast_passives
+     - release 2.20 ns, assert 2.34 ns, vrst current 106.5 nA
+     - pass
+   * - shifter_levels
+     - fast_mos_slow_passives
+     - release 1.36 ns, assert 1.74 ns, vrst current 139.7 nA, vdd current 14.6 nA in reset
+     - pass
+   * - divider_step
+     - cold_high
+     - crossing 8.17, 4.47, 7.42, 4.81 ns; highest after crossing -10.38, -10.37, -18.04, -18.04 mV
+     - pass
+   * - divider_step
+     - hot_low
+     - crossing 9.85, 5.57, 8.68, 5.70 ns; highest after crossing -3.06, -8.59, -12.04, -15.35 mV
+     - pass
+   * - divider_step
+     - slow_mos_fast_passives
+     - crossing 9.56, 5.32, 8.43, 5.49 ns; highest after crossing -4.03, -8.97, -13.19, -15.98 mV
+     - pass
+   * - divider_step
+     - fast_mos_slow_passives
+     - crossing 8.53, 4.74, 7.69, 5.03 ns; highest after crossing -10.36, -10.36, -18.00, -18.00 mV
+     - pass
+   * - comparator_decision
+     - cold_high
+     - decision 1.25 and 1.31 ns, losing node down to 0.606 V
+     - pass
+   * - comparator_decision
+     - hot_low
+     - decision 1.53 and 1.59 ns, losing node down to 0.297 V
+     - pass
+   * - comparator_decision
+     - slow_mos_fast_passives
+     - decision 1.73 and 1.83 ns, losing node down to 0.565 V
+     - pass
+   * - comparator_decision
+     - fast_mos_slow_passives
+     - decision 1.24 and 1.29 ns, losing node down to 0.339 V
+     - pass
+
+Both targets were run once more (``make blocks`` from 20:37:13, ``make crossings`` from 20:41:24 UTC)
+after the wire estimates were removed from ``bod_comparator``, ``bod_srlatch``, ``bod_shifter`` and
+``bod_core`` in the working tree at 20:36 UTC. Every row passed again. Only these figures moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - With wire estimates
+     - Without
+   * - comparator_decision
+     - tt
+     - 1.36 and 1.42 ns
+     - 1.18 and 1.24 ns
+   * - comparator_decision
+     - cold_high, hot_low
+     - 1.25 and 1.31 ns, 1.53 and 1.59 ns
+     - 1.06 and 1.11 ns, 1.36 and 1.42 ns
+   * - comparator_decision
+     - slow_mos_fast_passives, fast_mos_slow_passives
+     - 1.73 and 1.83 ns, 1.24 and 1.29 ns
+     - 1.50 and 1.59 ns, 1.09 and 1.13 ns
+   * - shifter_levels, release and assert
+     - tt
+     - 1.61 and 1.91 ns
+     - 1.59 and 1.85 ns
+   * - shifter_levels, release and assert
+     - slow_mos_fast_passives
+     - 2.20 and 2.34 ns
+     - 2.16 and 2.27 ns
+   * - shifter_detector and shifter_power_sequence, release and assert
+     - tt
+     - 0.858 and 0.796 V, 0.863 and 0.793 V
+     - 0.858 and 0.796 V, 0.863 and 0.793 V (within 0.1 mV)
+
+The record files were written to ``build/records``, which is not kept.
+
+The same two targets were run before the comparator and divider changes (tt at 19:12, crossings at
+19:16 UTC). Every row passed there too. The comparator then decided in 1.27 and 1.33 ns at tt and in
+at most 1.72 ns (slow_mos_fast_passives), and the kickback residue was 0.001 mV in the 1.8 V range
+against 0.103 mV now.
+
+The threshold of comparator_decision is 0.0049 mV at every corner, which is the first step of its
+12-step search over ±20 mV. With no mismatch the block is symmetric, so this shows only that no corner
+moves it by a step. The smallest margin after a crossing in divider_step is -3.06 mV (hot_low, step
+from 3.3 V). Both corners with bcs passives leave less margin there than tt (-8.66 mV), and no run
+shows why.
+
+At tt the dead-zone bench shows that below about 300 uV of overdrive the losing node no longer stops
+part-way down. Within the 500 ns slow-mode evaluation it discharges to a few uV, the losing sense
+output rises to 0.46 to 0.58 V (vdd/2 is 0.6 V), and the losing driver output dips to 1.10 V at ±1 uV
+(0.95 V before the cut devices were added). Every case still decided right, so no row is missed.
+
+Every block bench at slow, fast and the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Beyond the two targets, every block bench was run once at the two signed-off extremes and the four
+crossings (54 runs, 18 minutes on two cores, from 20:18 UTC, on the circuits of the 20:09 records,
+with wire estimates)::
+
+    signoff sim benches/blocks.toml shifter_levels shifter_detector shifter_power_sequence \
+        divider_static divider_step divider_collapse divider_kickback comparator_decision \
+        comparator_deadzone --corner slow,fast,cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives \
+        -j 2
+
+Every row was met at all six corners. The worst figure of each row and its corner are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - shifter release and assert time
+     - at most 10 ns
+     - 2.20 and 2.34 ns
+     - slow_mos_fast_passives
+   * - shifter current from vrst
+     - at most 300 nA
+     - 231.1 nA
+     - slow
+   * - detector release and assert, shifter_detector
+     - at most 1.08 V
+     - 0.965 and 0.915 V
+     - slow
+   * - release and assert, shifter_power_sequence
+     - at most 1.08 V
+     - 0.967 and 0.914 V
+     - slow
+   * - reset_n where it must be low, shifter_power_sequence
+     - within 0.3 V of vss
+     - 2.3 uV
+     - cold_high
+   * - trip from the divider ratio, 3.3 V and 1.8 V range
+     - 2.89 to 2.91 V, 1.61 to 1.63 V
+     - 2.9010 V and 1.6187 V
+     - fast_mos_slow_passives and slow_mos_fast_passives
+   * - tap crossing, near and full steps
+     - at most 115 and 140 ns
+     - 5.75 and 9.88 ns
+     - fast
+   * - highest vtap - vrefc after a crossing
+     - at most 0
+     - -3.06 mV
+     - fast
+   * - vtap - vrefc 100 ns into a collapse
+     - at most 0
+     - -587 mV
+     - fast
+   * - chosen switch gate in a collapse
+     - at least 2.7 V
+     - 3.0 V
+     - fast
+   * - kickback residue
+     - within ±2 mV
+     - 0.156 mV (1.8 V range)
+     - cold_high
+   * - comparator decision time
+     - at most 3.5 ns
+     - 1.87 ns
+     - slow
+   * - comparator dead zone
+     - at most 100 uV
+     - 1 uV
+     - every corner
+
+The detector leaves 115 mV between its release at the slow corner (0.965 V, vrst 3.6 V) and the
+bottom of the core supply range. At the fast corner the divider draws 21.7 uW from a 3.3 V rail
+against 13.6 uW at tt. The specification bounds power at typical only.
+
+Own measurement of LU.b and wide-line spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/rules.py`` measures LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f for Metal2
+to Metal5, TM2.bR) on a GDS, and ``make rules-tests`` runs its 31 known-answer cases
+(``tests/rules/test_rules.py``), all passed. On ``build/layout/bod_core.gds`` as written at 19:48 UTC
+by ``make layout``, and again on the one written at 20:33 UTC::
+
+    $PYTHON_EXE layout/rules.py build/layout/bod_core.gds bod_core
+
+both runs found 29 N+ areas outside NWell and 4 substrate ties, no LU.b violation, and a worst distance
+from N+ to a tie of 1.69 um (margin 18.31 um). Of the wide-line rules only M1.e has wide lines in the
+core (55). No gap beside them over a run above 1 um is narrower than 0.44 um, and no rule is
+violated. The closest gaps beside wide Metal1 are 0.335 um over runs shorter than 1 um.
+
+These runs came before ``chgtol=1e-16`` and the vrst detector were added, and were not repeated after
+them.
+
 Comparator drew current through evaluation
 ------------------------------------------
 
@@ -435,9 +792,10 @@ missing release and for a transient that stopped.
      - vrst and the rail first, then vdd rising over 100 us, slow mode
 
 In the CI run of commit b42dcc8 every case passed at tt, slow and fast, on the extracted core: 0
-misses in each of the three benches at each corner. In the runs of the same cases through ``signoff sim``
-before the CI run (tt with the schematic core, slow with the extracted core), the highest
-``reset_n`` inside a window stayed at least 0.09 V below a tenth of vrst.
+misses in each of the three benches at each corner. In earlier ``signoff sim`` runs of the five orders (tt
+with the schematic core and 10 us vrst ramps, slow with the extracted core), the highest ``reset_n``
+inside a window stayed at least 0.09 V below a tenth of vrst. The measurement has known-answer cases
+on an ideal monitor (``powerup_known.sp``, ``powerup_early.sp``, ``powerup_held.sp``).
 
 Layout of bod_core
 ------------------
