@@ -10,7 +10,7 @@ vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
 .control
 set num_threads=1
 save v(reset_n) i(vdd) i(vmon) i(vrst)
-tran 1n 30u 0 0.5n
+tran 1n 30u 0 5n
 .endc
 .include power_measure.inc
 .csparam vdd_value={vdd}

@@ -66,27 +66,37 @@ while case_index lt case_count
   alter @vpor[pwl] = [ 0 0 $&por_time 0 $&por_edge $&vdd_value ]
   alter @vclk[pulse] = [ 0 $&vdd_value 0 0.5n 0.5n $&half_period $&period ]
 
-  set reached_text = "0"
   set worst_text = "-1"
+  set released_text = "0"
+  * a 200th of the period, at most 2.5 ns; at 5 ns the slow-mode vdd ramp stopped in a decision
   let max_step = period / 200
+  if max_step gt 2.5n
+    let max_step = 2.5n
+  end
   tran 1n $&stop_time 0 $&max_step
   let reached = time[length(time) - 1]
-  set reached_text = "$&reached"
-  let margin = v(reset_n) - 0.1 * v(vrst)
-  if window_end gt drive_time
-    meas tran worst max margin from=$&drive_time to=$&window_end
-    set worst_text = "$&worst"
+  let finished = reached ge stop_time * 0.9999
+  set finished_text = "$&finished"
+
+  * a transient that stopped is measured no further and counts as one miss
+  if $finished_text gt 0.5
+    let margin = v(reset_n) - 0.1 * v(vrst)
+    if window_end gt drive_time
+      meas tran worst max margin from=$&drive_time to=$&window_end
+      set worst_text = "$&worst"
+    end
+    meas tran released find v(reset_n) at=$&release_time
+    set released_text = "$&released"
   end
-  meas tran released find v(reset_n) at=$&release_time
-  set released_text = "$&released"
   setplot const
   destroy all
 
-  * a stopped transient counts as a miss
-  let miss_window = $worst_text gt 0
-  let miss_release = $released_text lt 0.9 * vrst_value
-  let miss_stop = $reached_text lt stop_time * 0.9999
-  let case_misses = miss_window + miss_release + miss_stop
+  let case_misses = 1
+  if $finished_text gt 0.5
+    let miss_window = $worst_text gt 0
+    let miss_release = $released_text lt 0.9 * vrst_value
+    let case_misses = miss_window + miss_release
+  end
   echo "case $&case_index: window $&drive_time to $&window_end s, highest reset_n above a tenth of vrst $worst_text V, reset_n $released_text V at $&release_time s, misses $&case_misses"
   let misses = misses + case_misses
   let case_index = case_index + 1

@@ -1,5 +1,5 @@
 * falling trip search on the node named by decision_node, fast mode, then slow mode
-* where slow_search is 1; the rail approaches each level from above
+* where slow_search is 1; the rail steps down to each level from 20 mV above it
 .csparam nominal={nominal}
 .csparam span={span}
 .csparam slow_search={slow_search}
@@ -14,7 +14,6 @@ let phase = 0
 let count = 0
 let low = nominal - span
 let high = nominal + span
-let start = high + 0.02
 let period = fast_period
 let settle_cycles = 4
 let level = (low + high) / 2
@@ -23,13 +22,14 @@ let trip_slow = 0
 let fast_inside = 0
 let bracket_ok = 0
 let widen_count = 0
-let half_width = 0.01
+let half_width = 0.003
 let step = 0
 let stopped = 0
 while step lt 40 and phase lt 4 and stopped eq 0
   let tstop = (settle_cycles + 2) * period
   let sample_one = (settle_cycles + 0.5) * period
   let sample_two = (settle_cycles + 1.5) * period
+  let start = level + 0.02
   alterparam level = $&level
   alterparam start = $&start
   alterparam period = $&period
@@ -69,7 +69,8 @@ while step lt 40 and phase lt 4 and stopped eq 0
     end
     let count = count + 1
     let level = (low + high) / 2
-    if count ge 9
+    * eight halvings of the 0.24 V span leave 0.94 mV
+    if count ge 8
       let trip_fast = (low + high) / 2
       let fast_inside = (trip_fast gt nominal - span + 0.001) and (trip_fast lt nominal + span - 0.001)
       let phase = 1 + 3 * (slow_search lt 0.5)
@@ -77,7 +78,6 @@ while step lt 40 and phase lt 4 and stopped eq 0
       let settle_cycles = 2
       let high = trip_fast + half_width
       let low = trip_fast - half_width
-      let start = high + 0.02
       let level = high
     end
   else
@@ -88,7 +88,6 @@ while step lt 40 and phase lt 4 and stopped eq 0
         let phase = 1 + 3 * (widen_count ge 4)
         let high = trip_fast + half_width
         let low = trip_fast - half_width
-        let start = high + 0.02
         let level = high
       else
         let phase = 2
@@ -106,7 +105,6 @@ while step lt 40 and phase lt 4 and stopped eq 0
           let phase = 1 + 3 * (widen_count ge 4)
           let high = trip_fast + half_width
           let low = trip_fast - half_width
-          let start = high + 0.02
           let level = high
         end
       else
@@ -118,7 +116,8 @@ while step lt 40 and phase lt 4 and stopped eq 0
           end
           let count = count + 1
           let level = (low + high) / 2
-          if count ge 7
+          * five halvings of the 6 mV bracket leave 0.19 mV
+          if count ge 5
             let trip_slow = (low + high) / 2
             let bracket_ok = 1
             let phase = 4

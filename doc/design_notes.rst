@@ -147,6 +147,19 @@ points. The counts below are trip33 and trip18 with 30 samples, each run once.
      - tt, slow, fast
      - 180
      - 0
+   * - as above with ``reltol=1e-3``
+     - tt, slow
+     - 120
+     - 3
+   * - ``reltol=1e-4``, rail stepped from 20 mV above each level, 15 transients a run, second
+       draw (``--seed 1``)
+     - slow, fast
+     - 120
+     - 0
+   * - as above with ``chgtol=1e-15``, first and second draw
+     - tt, slow, fast; slow, fast
+     - 300
+     - 0
 
 The step control is where it went wrong. ngspice bounds the truncation error of each capacitor's
 charge by the larger of a relative part and ``chgtol``, whose default is 10 fC. The comparator's
@@ -159,8 +172,25 @@ sign-off run of commit b42dcc8 finished all 180 trip runs. The same slow and fas
 ``signoff sim`` draw the same samples and gave the same figures, so they are not counted twice. A
 trip run takes about 1.5 times as long. Because any
 change moves the time points, only counts over many runs show the cure, and a stop in a later run
-would reopen it. A second draw of 120 runs at slow and fast (``--seed 1``) was started but did not
-run before the end of the work, so the cure rests on the 180 runs of one draw.
+would reopen it. The second draw, ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner slow
+--samples 30 --seed 1`` and the same at fast (``runs/lead/seed1_slow`` and ``seed1_fast``), ran on
+the trip search as it is now and finished all 120 runs.
+
+The CI run of commit fba79d2 then had its first stop in a bench of the whole monitor. The 100 us
+vdd ramp of powerup_ramp at the slow corner stopped at 92 us, on the clock edge at which the
+comparator decides with vdd at 0.98 V, with the steps capped at 5 ns (a 200th of the slow-mode
+period). The same deck stops at the same instant when run alone. With the cap at 2.5 ns it ran
+through at tt, slow and fast (``signoff sim signoff/lawful_rail.toml powerup_ramp --corner
+tt,slow,fast``, ``runs/lead/ramp``), and the slow-mode power-up case now uses that cap. This cures
+the one deck, not the class: the other benches of the whole monitor ran through twice in CI, once
+with each comparator, and a stop in any of them would void its row.
+
+``chgtol=1e-15`` costs less than ``1e-16``. One trip run took 37 s against 48 s alone on the
+machine, and 5 us of the ripple bench's window 189 s against 287 s (``runs/lead/prof``). Over the
+two draws of the trip rows (``runs/lead/c15_*`` and ``c15s1_*``, 300 runs) no run stopped, and the
+trips of the second draw matched those at ``1e-16`` within one search step (0.94 mV in fast mode,
+0.56 mV in slow mode). The benches of the whole monitor, which hold far more decisions than the
+trip runs, have not been counted at ``1e-15``, so the configurations keep ``1e-16``.
 
 Replica string
 --------------
@@ -261,16 +291,52 @@ Step caps
 
 The trip search caps its steps at a 50th of the clock period (2 ns in fast mode, 20 ns in slow mode)
 in place of a 200th. Without mismatch that moved no trip by more than one search step (table above)
-and halved the run time. The function bench and the power-up benches cap their slow-mode transients
-at a 200th of the 1 us period. Every other transient keeps its 0.5 ns cap.
+and halved the run time. Every other transient caps its steps at a 200th of its clock period, 0.5 ns
+in fast mode and 5 ns in slow mode (function and power). The slow-mode power-up case (the 100 us
+vdd ramp) caps them at 2.5 ns, since it stopped at 5 ns.
+
+A 50th of the period was tried on the benches of the whole monitor as well. The power bench then
+stopped on "timestep too small" at 3.1 us with a 20 ns cap (``runs/lead/prof/long_tt``, tt), and the
+fast-mode benches ran barely faster, because the step control already holds their steps near
+0.13 ns around every clock and ripple edge. That change was dropped.
+
+Trip search steps
+-----------------
+
+The search first stepped the rail from 20 mV above the top of its bracket, that is from up to 0.26 V
+above the level under test, and allowed four clock cycles for the tap to settle. Against the slow
+mode's two cycles of 1 us this left a tail. Over samples 1 to 10 of trip33 at the slow corner the
+fast-mode trip lay 1.95 mV below the slow-mode trip on average (CI run of b42dcc8), and 0.11 mV below
+once the rail stepped from 20 mV above each level (``signoff sim signoff/lawful_rail.toml trip33
+--corner slow --samples 10``, ``runs/lead/prof/search_slow2``). The fast-mode trips of the same
+samples fell by 1.7 mV on average (at most 2.1 mV) and the slow-mode trips moved by at most 0.13 mV.
+With the short step, two settling cycles in place of four moved the fast-mode trips by 0.47 mV on
+average (``runs/lead/prof/search_slow``), half a search step, so fast mode keeps four.
+
+The fast bisection now stops after eight halvings of its 0.24 V span (0.94 mV) in place of nine,
+and the slow-mode bracket starts at 3 mV on either side of the fast-mode trip, widening threefold
+up to four times, and is halved five times (0.19 mV) in place of seven halvings of 20 mV. A trip run
+of trip33 took 61 s on average in place of 85 s at the slow corner, both with other runs sharing the
+machine.
+
+A looser ``reltol`` (1e-3 in place of 1e-4) gave the same trips within one search step over 120 runs
+(trip33 and trip18, tt and slow, ``runs/lead/prof/sim_r3_tt`` and ``sim_r3_slow``) at about half
+the run time, but three of the runs stopped on "timestep too small" (trip33 tt sample 8, trip33 and
+trip18 slow sample 15). The step control bounds each capacitor charge's error by ``reltol`` times the
+larger of the charge and ``chgtol``, so the looser ``reltol`` undid most of what ``chgtol=1e-16``
+had bought on the comparator's nodes. One of the stops came 18 ns into a run, before the first clock
+edge, while the SR latch left the metastable state in which the operating point had placed it.
+``reltol`` stays at 1e-4.
 
 Bench run times
 ---------------
 
-The table gives the wall time of each run in the CI run of commit b42dcc8 on the 8-core machine, from
-the start and end times of each run's files, with eight runs at a time (the trip runs at tt shared
-the machine with other work at the start). The whole ``.ci/run`` took 5618 s (94 minutes), of which ``signoff run`` of the
-monitor's configuration took 5051 s for its rows and 520 s for the planted fault.
+The table gives the wall time of each run in the CI run of commit fba79d2 on the 8-core machine,
+from the start and end times of each run's files, with eight runs at a time. The spec group of
+``signoff run signoff/lawful_rail.toml`` took 87 minutes and 629 core-minutes, and the planted
+fault, whose powerup_vrst runs start only after the spec group, 14 minutes more (834 s). The whole
+``.ci/run`` took 101 minutes and ended in a failure, because one run stopped (see "Transient stops
+inside a decision").
 
 .. list-table::
    :header-rows: 1
@@ -280,70 +346,86 @@ monitor's configuration took 5051 s for its rows and 520 s for the planted fault
      - slow (min)
      - fast (min)
      - Runs
-   * - trip33, one sample
-     - 2.9
-     - 1.3
-     - 1.3
+   * - trip33, one sample (median)
+     - 1.2
+     - 0.8
+     - 0.8
      - 30 a corner
-   * - trip18, one sample
-     - 1.1
-     - 0.9
-     - 0.9
+   * - trip18, one sample (median)
+     - 0.8
+     - 0.8
+     - 0.8
      - 30 a corner
    * - decision
-     - 3.3
-     - 3.4
-     - 3.5
+     - 3.2
+     - 3.2
+     - 3.2
      - 1 a corner
    * - ripple33
-     - 19.6
-     - 20.4
-     - 19.8
+     - 21.8
+     - 20.7
+     - 21.9
      - 1 a corner
    * - ripple18
-     - 20.4
-     - 19.1
-     - 20.0
+     - 22.2
+     - 21.1
+     - 22.2
      - 1 a corner
    * - response
-     - 13.8
-     - 13.6
-     - 13.4
+     - 14.7
+     - 14.1
+     - 16.0
      - 1 a corner
    * - function
-     - 20.8
-     - 21.1
-     - 19.7
+     - 25.5
+     - 26.7
+     - 25.4
      - 1 a corner
    * - collapse
-     - 18.3
-     - 19.4
-     - 18.3
+     - 24.8
+     - 23.4
+     - 23.9
      - 1 a corner
    * - power
-     - 16.6
-     -
-     -
+     - 15.8
+     - 
+     - 
      - 1
    * - powerup
-     - 13.9
-     - 13.8
-     - 13.7
+     - 20.3
+     - 20.2
+     - 20.8
      - 1 a corner
    * - powerup_vrst
-     - 8.4
-     - 8.5
-     - 8.4
-     - 1 a corner, and again under the planted fault
+     - 13.3
+     - 13.3
+     - 13.9
+     - 1 a corner
    * - powerup_ramp
-     - 4.9
-     - 4.4
-     - 5.1
+     - 7.0
+     - 4.0
+     - 7.5
      - 1 a corner
 
-The trip runs take about 250 core-minutes of the roughly 640, and the ripple, function and
-collapse benches most of the rest. The 45-minute aim is missed. The next cuts are a 1 ns step cap
-in the ripple benches' 200-cycle window and a shorter function bench, neither tried yet.
+The trip runs now take 159 core-minutes against about 250 in the CI run of commit b42dcc8, from the
+shorter search (see "Trip search steps"). The benches of the whole monitor became 20 to 60% slower
+with the comparator of the third stretch attempt (function 25 against 21 minutes a corner, collapse
+24 against 19, powerup 20 against 14, powerup_vrst 13.5 against 8.4), so the total stayed near 630
+core-minutes. The cause of that rise was not investigated. The last powerup run started 21 minutes
+before the end of the spec group and ran alone for its last 6 minutes. The sign-off command runs the
+sampled trip rows first and then the benches in its own order, so the order of the benches in the
+configuration does not shorten that tail.
+
+Two measurements show where the time goes in the benches of the whole monitor. Of the matrix load,
+which is 80% of a transient's time, the debounce block's standard cells take about three quarters:
+without them a 2 us window of the ripple bench took 23 s against 102 s, with 1622 against 2545
+equations, while the rhigh units replaced by ideal resistors changed nothing (98.5 s). And
+``chgtol=1e-16`` doubles the time points (287 s against 144 s for 5 us of the ripple window, 37409
+against 18104 points). The steps average 0.13 ns, set by the truncation error around every clock
+and ripple edge rather than by the step cap. The 45-minute aim is missed by about a factor of two.
+The levers left are ``chgtol=1e-15`` (about 1.5 times faster on the ripple window, see "Transient
+stops inside a decision"), once the benches of the whole monitor have been counted without a stop
+at that setting, and shorter scenarios in the function, collapse and power-up benches.
 
 Block benches and the crossings of the ranges
 ---------------------------------------------
@@ -590,6 +672,14 @@ after the wire estimates were removed from ``bod_comparator``, ``bod_srlatch``, 
 
 The record files were written to ``build/records``, which is not kept.
 
+Both targets ran a third time on 2026-12-26 (``make blocks`` from 01:48:09, ``make crossings`` from
+01:51:38 UTC, ``BLOCK_CORES=2``) with ``chgtol=1e-16`` in ``benches/blocks.toml`` and the circuits of
+commit cccc86c (the comparator with its cut devices and the vrst detector). Every row passed at tt
+and at the four crossings. The comparator decided in 1.18 and 1.24 ns at tt and in at most 1.59 ns
+(slow_mos_fast_passives), the shifter released and asserted in 1.59 and 1.85 ns at tt and in at most
+2.16 and 2.26 ns (slow_mos_fast_passives), and the evaluation bench's losing sense output peaked at
+0.019 mV at tt.
+
 The same two targets were run before the comparator and divider changes (tt at 19:12, crossings at
 19:16 UTC). Every row passed there too. The comparator then decided in 1.27 and 1.33 ns at tt and in
 at most 1.72 ns (slow_mos_fast_passives), and the kickback residue was 0.001 mV in the 1.8 V range
@@ -804,7 +894,7 @@ bod_core is drawn by ``layout/bod_core.tcl``, which places the kit's Magic devic
 wires them with explicit boxes. The devices stand in seven rows of one kind each: the input pair,
 the comparator's nmos, its pmos, the latch nmos, the latch pmos, the shifter's hv nmos and its hv
 pmos. The lv rows are mirrored about one vertical axis, so every p/n pair of the comparator is drawn
-as mirror images. The input pair is an ABBA row of 4 um halves with a dummy at each end, and the
+as mirror images. The input pair is an ABBA row of 8 um halves with a dummy at each end, and the
 tail is split into two 2 um halves at the row's ends. Every device has its own guard ring, and
 neighbouring rings share a rail, so every N+ area lies within about 2 um of a substrate tie.
 Pins drop to Metal3 tracks in the channels on Metal2, and a net with tracks in more than one channel
@@ -813,19 +903,24 @@ is joined by a Metal4 spine.
 The first wiring gave fp and fn about 50 fF each, a systematic offset of about 25 mV and a decision
 time of about 12 ns at tt on the extracted netlist. The wiring of each pair is now mirror-symmetric,
 with the two tracks of a pair side by side and the pairs nested in each channel, so that each net
-sees the mirror image of its partner's neighbours. The extracted wiring is then 9.3 and 9.6 fF on fp
-and fn, 10.3 and 11.5 fF on dp and dn, 7.2 and 7.3 fF on sp and sn, and 12.8 and 12.7 fF on the
-two latch inputs, 312 fF in all. The core's own threshold in the decision bench is within 0.3 mV of
-zero at every corner.
-
-The extracted core decides in 3.2 ns at tt and 4.7 ns at slow against 1.3 ns on the schematic
-without wire loads, because the output drivers, the latch and the shifter's input inverter now see
-their wiring (``signoff run signoff/lawful_rail_core.toml`` in the CI run of commit b42dcc8).
+sees the mirror image of its partner's neighbours. With the sizes of the first drawing the
+extracted wiring was 9.3 and 9.6 fF on fp and fn, 10.3 and 11.5 fF on dp and dn and 12.8 and
+12.7 fF on the two latch inputs, 312 fF in all, and the core decided in 3.2 ns at tt and 4.7 ns at
+slow against 1.3 ns on the schematic without wire loads (CI run of commit b42dcc8). The wiring of
+fp and fn set most of that time. The sizes and wiring of the third stretch attempt (see "Stretch
+bound") brought the decision time at slow to 3.66 ns, with 12.2 and 12.3 fF on fp and fn, 14.1 and
+12.1 fF on dp and dn, 10.8 fF on each of sp and sn and 11.3 and 10.9 fF on the latch inputs, 334 fF
+in all on 13689 um². The input gate tracks have a vss track on each side, and the tracks of fp and
+dp are nested the other way round in the channel below the input pair, so that each side of the
+comparator crosses the same tracks. The core's own threshold in the decision bench is within
+0.6 mV of zero at every corner.
 
 Trip-error budget
 -----------------
 
-The budget was taken from the fast-mode search of the 3.3 V range, 30 samples at tt, once with
+The budget below belongs to the comparator before the stretch attempts (cross pair 0.5 um by
+0.3 um, input pair 8 um by 2 um). It was taken from the fast-mode search of the 3.3 V range, 30
+samples at tt, once with
 every mismatch and once with one group's mismatch removed (``mm_ok=0`` on that group's devices in
 copies of the block files), on the schematic core. Each group's share is the square root of the
 difference of the two variances. With 30 samples a sigma is known to about 13%, so shares under
@@ -877,15 +972,91 @@ shifts the random numbers of every device after it, so only the statistics compa
 Stretch bound
 -------------
 
-The stretch bound asks for ±40 mV at 3 sigma on the 3.3 V range at every corner.
+The stretch bound asks for ±40 mV at 3 sigma on the 3.3 V range at every corner. Three sizing
+attempts were made. The figures of attempts 2 and 3 are from the extracted core, with the trip
+search as it was before the change described under "Trip search steps", and come from
+``signoff run signoff/lawful_rail_core.toml`` and ``signoff sim signoff/lawful_rail.toml`` in a
+clone of the working tree (``runs/stretch``).
 
 The first attempt made the cross pair four times larger (1 um by 0.6 um, same W/L), which halves
 its mismatch. The fast-mode search of the 3.3 V range at tt gave -39.4 / +41.9 mV over 29 samples
 (mean 1.3 mV, sigma 13.6 mV, schematic core, one run stopped), against -53.8 / +45.5 mV for the
 design as it was. The decision time on the schematic rose from 2.06 ns to 2.34 ns at slow, and the
-extracted core already takes 4.7 ns of the 5 ns there, so the attempt was not taken into the design.
-Two more attempts are left, and both need the decision time of the extracted core to drop first
-(for example stronger output drivers for the extracted wiring).
+extracted core already took 4.7 ns of the 5 ns there, so the attempt was not taken into the design.
+
+Where the decision time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core at slow (2 mV overdrive) the decision took 1.10 ns from the clock edge to fp
+at half supply, 2.18 ns from there to dp, 0.79 ns to ``reset_latch_n`` and 0.60 ns to ``below``.
+Removing the wiring of fp and fn from the extracted netlist cut the decision time from 4.68 ns to
+2.70 ns, that of dp and dn to 3.32 ns, and that of the outputs to 4.00 ns. The weak sense device
+conducts only once fp is well down, so the fp and fn wiring sets most of the time. A wider cross pair
+at the same length passes more of the input pair's current into fp. On the old extracted netlist
+with the sizes edited, the cross pair at 1 um by 0.6 um left the decision time at slow at 4.65 ns,
+2 um by 0.3 um gave 4.07 ns, and 4 um by 0.3 um with the sense stage doubled gave 3.60 ns. Larger
+output drivers gave nothing, because their gates load dp and dn.
+
+The core's offset alone was sampled in a scratch bench (30 seeds, the input difference ramped by
+0.25 mV a cycle at 10 MHz through 20 kOhm). The design as it was gave 2.72 mV sigma at the comparator
+input (13.1 mV at the rail). The cross pair at 4 um by 0.3 um with the sense stage doubled gave
+1.47 mV (7.1 mV at the rail), and 2 um by 0.6 um gave 1.73 mV over 16 samples. Of two cross pairs of
+the same area the wide one matches better, because it runs as a cascode on the input pair and its
+threshold mismatch moves the current less.
+
+Attempts 2 and 3
+~~~~~~~~~~~~~~~~
+
+Attempt 2 made the cross pair 4 um by 0.3 um and doubled the sense, cut and hold devices (0.6, 1.2
+and 0.6 um wide). The tracks of ``set_n`` and ``reset_latch_n`` were moved next to the rows they
+leave. The decision time fell to 2.730 / 3.963 / 2.251 ns (tt / slow / fast), and the fast-mode trip
+error at tt to -43.6 / +21.2 mV (mean -11.2 mV, sigma 10.8 mV). The sigma fell but the mean moved by
+7 mV, because the wider cross pair made the comparator more sensitive to unequal wiring on its two
+sides: fn had 0.3 fF more than fp and inp 0.6 fF more than inn. The attempt missed at tt, so slow
+and fast were not run.
+
+Attempt 3 keeps those sizes, doubles the input pair to 16 um by 2 um (two 8 um halves in the common
+centroid) and evens out the wiring. The input gate tracks get a vss track on each side, so inp and
+inn see the same neighbours (8.38 and 8.29 fF). In channel 1 the nesting of the fp and dp pairs is
+turned, because the riser to the deeper track of a pair crosses more tracks than its partner's and
+fp lay nearer the row than fn in three of its four channels. The pair spines take their columns from
+the axis outwards in a fixed order, so the output spines stand between the regenerative nodes and
+the clock spine. In the scratch bench the core's threshold went from -1.62 mV (vss tracks only) to
+-0.12 mV with both pairs turned.
+
+.. list-table:: Attempt 3, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - decision time (ns)
+     - 2.605
+     - 3.657
+     - 2.181
+   * - trip error, fast mode (mV)
+     - -26.4 / +22.5
+     - -25.0 / +20.5
+     - -28.5 / +29.5
+   * - mean and sigma, fast mode (mV)
+     - -2.0, 8.2
+     - -2.2, 7.6
+     - 0.5, 9.7
+   * - trip error, slow mode (mV)
+     - -26.5 / +21.3
+     - -26.1 / +18.6
+     - -26.3 / +27.8
+
+The core passed DRC and LVS with 334 fF of wiring on 13689 um². The power bench gave 19.89 uW at tt
+(5.87 uW from vdd, 13.59 uW from the rail, 0.43 uW from vrst) against 18.16 uW before, since the
+doubled input pair's channel and junction charge is restored from vdd every cycle, and ripple33 at
+slow gave no false reset. Attempt 3 is the design now, and the CI run gives every row with it.
+
+The second draw of the trip runs (``--seed 1``, see "Transient stops inside a decision") on the
+design before attempt 3 gave a wider spread than the first draw, -54.0 / +56.9 mV at slow and
+-65.5 / +53.9 mV at fast (3.3 V range, fast mode), with one sample 2.7 sigma below the mean. The
+stretch figures of 30 samples therefore carry a sampling error of roughly 15% on their sigma.
 
 Bench faults
 ------------
@@ -900,6 +1071,12 @@ block cannot read. The failed measurement left the tap delay undefined and the s
 The difference is now a vector of the transient plot. The ripple and power benches also printed their
 figures when the transient had stopped early, and now print nothing unless the transient covers the
 whole window. Each of these measurements has a known-answer case in ``tests/cases/measure``.
+
+The power-up measurement printed ``misses = 0`` for a case whose transient had stopped, because
+the failed ``meas`` left the release level as an empty string and the sum of the case's misses
+failed with it. A stopped case now skips its measurements and counts as one miss, with a
+known-answer case of its own (``powerup_stopped.sp``). The sign-off command had voided that run on
+the ngspice error in any case.
 
 The trip search went on bisecting after a transient that had stopped, and judged its decisions on
 the last values of a cut-off waveform. It now ends at the first transient that stops short of its

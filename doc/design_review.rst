@@ -155,8 +155,9 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - Sampling slow and fast adds 120 trip runs to a sign-off run that already took 26 to 33 minutes.
      - minor
      - The replica string keeps single units only within 16 units of each tap (188 rhigh units in
-       place of 236), the trip search caps its steps at a 50th of the clock period, and the two
-       configurations run at once.
+       place of 236), the trip search caps its steps at a 50th of the clock period and takes 15 in
+       place of 18 transients, the power bench caps its steps at a 200th of the slow period, and
+       the two configurations run at once. The sign-off run still takes longer than 45 minutes.
      - CI wall time (design notes, bench times)
    * - L4
      - Only one power-up order was run. With vdd and the rail up before vrst, the comparator read two
@@ -175,3 +176,20 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
        winning side has risen. The evaluation current is below 0.1 uA at every corner and the losing
        output peaks below 1 mV against a driver threshold of 0.56 to 0.69 V.
      - ``benches/comparator_evaluation.sp`` at tt, slow and fast; power; decision_time
+   * - L6
+     - The trip search stepped the rail from up to 0.26 V above the level under test. After such a
+       step and four fast-mode cycles the fast-mode trips read 1.7 mV higher than those of a rail
+       stepped from 20 mV above, and 1.95 mV higher than the slow-mode trips, which points to a tap
+       not yet settled.
+     - minor
+     - The rail now steps to each level from 20 mV above it. Fast-mode and slow-mode trips agree
+       within 0.11 mV on average over ten samples at the slow corner.
+     - ten samples of trip33 at slow before and after the change (design notes, trip search
+       steps); trip rows at every corner
+   * - L7
+     - The powerup_ramp run at the slow corner stopped on "timestep too small" at 92 us in the CI
+       run of commit fba79d2, and its bench printed no miss for the stopped case.
+     - serious
+     - The slow-mode power-up case caps its steps at 2.5 ns in place of 5 ns, and a stopped
+       power-up case is measured no further and counts as a miss.
+     - powerup_ramp at every corner; ``powerup_stopped.sp`` of the measurement tests

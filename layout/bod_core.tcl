@@ -6,21 +6,21 @@ if {[info exists env(LAYOUT_GDS)]} {
 }
 
 # device sizes (um), each as in the schematic
-set input_w 4.0          ;# half of xinp or xinn, drawn twice
+set input_w 8.0          ;# half of xinp or xinn, drawn twice
 set input_l 2.0
-set cross_w 0.5
+set cross_w 4.0
 set cross_l 0.3
 set precharge_w 1.0
 set precharge_l 0.13
 set tail_w 2.0           ;# half of xtail, one on each side
 set tail_l 0.13
-set sense_w 0.3
+set sense_w 0.6
 set sense_l 0.5
-set cut_w 0.6
+set cut_w 1.2
 set cut_l 0.13
 set clear_w 0.5
 set clear_l 0.3
-set hold_w 0.3
+set hold_w 0.6
 set hold_l 0.13
 set driver_pw 0.6
 set driver_nw 0.15
@@ -144,6 +144,16 @@ set centroid {sp sn inp inn}
 # the tail falls at every clock edge, so it runs on both sides of the source pair where it is present
 set flank(sp) tail
 set flank(sn) tail
+# the input gates get a vss track on each side, so that inp and inn see the same neighbours
+set flank(inp) vss
+set flank(inn) vss
+# the comparator's outputs carry the longest spines, so their tracks sit next to the rows they leave
+set near {set_n reset_latch_n}
+# A riser to the deeper track of a pair crosses more tracks than its partner's, which loads one
+# side only. The fp and dp pairs are turned in channel 1 to even this out. Without that, and
+# without the vss tracks beside the input gates, the core's own threshold in the decision bench
+# was -1.3 to -2.5 mV.
+set turned(1) {fp dp}
 
 # one cell for each kind and size, drawn about its own origin with a guard ring
 set generators {lvn sg13_lv_nmos lvp sg13_lv_pmos hvn sg13_hv_nmos hvp sg13_hv_pmos}
@@ -242,13 +252,18 @@ for {set k 0} {$k <= $row_count} {incr k} {
 # Spaced pairs nest, each around those found before it, so that the order of the tracks reads
 # the same after swapping every pair and turning it over: each net of a pair then has the
 # mirror image of its partner's neighbours.
-proc order_tracks {nets} {
-    global partner spaced flank
+proc order_tracks {nets {turned {}}} {
+    global partner spaced flank near
     set block {}
     set rest {}
+    set first {}
+    foreach net $near {
+        if {$net in $nets} {lappend first $net}
+    }
     foreach net $nets {
-        if {$net in $block || $net in $rest} continue
+        if {$net in $block || $net in $rest || $net in $first} continue
         if {[info exists partner($net)] && ($net in $spaced || $partner($net) in $spaced)} {
+            if {$net in $turned} {set net $partner($net)}
             set block [concat [list $net] [expr {[llength $block] ? [list "" {*}$block ""] : [list ""]}] [list $partner($net)]]
             if {[info exists flank($net)] && $flank($net) in $nets} {
                 set block [list $flank($net) "" {*}$block "" $flank($net)]
@@ -260,7 +275,8 @@ proc order_tracks {nets} {
         }
     }
     if {[llength $block] && [llength $rest]} {lappend block ""}
-    return [concat $block $rest]
+    if {[llength $first] && [llength $block]} {lappend first ""}
+    return [concat $first $block $rest]
 }
 
 set index 0
@@ -279,6 +295,8 @@ foreach key [array names present] {
     lassign [split $key ,] k part
     if {$part eq "gate"} {
         set gate_nets($k) [order_tracks $present($key)]
+    } elseif {[info exists turned($k)]} {
+        set channel_nets($k) [order_tracks $present($key) $turned($k)]
     } else {
         set channel_nets($k) [order_tracks $present($key)]
     }
@@ -378,15 +396,26 @@ proc slot_free {slot low high} {
     return 1
 }
 
+# Pairs take their columns from the axis outwards in this order, each outside every pair placed
+# before it over the same heights. The output spines then stand between the regenerative nodes
+# and the clock spine, which otherwise couples into only one side.
+set spine_order {sn dp fp reset_latch_n below}
 set spines {}
-dict for {net list} $tracks {
+foreach net [concat $spine_order [dict keys $tracks]] {
     if {![info exists partner($net)] || [dict exists $spines $net]} continue
     lassign [y_range $net] low high
     lassign [y_range $partner($net)] partner_low partner_high
     if {$low == $high && $partner_low == $partner_high} continue
     set low [expr {min($low, $partner_low)}]
     set high [expr {max($high, $partner_high)}]
-    for {set slot 1} {![slot_free $slot $low $high] || ![slot_free -$slot $low $high]} {incr slot} {}
+    set start 1
+    dict for {other value} $spines {
+        lassign $value other_slot other_low other_high
+        if {$other_low < $high + 1.0 && $other_high > $low - 1.0} {
+            set start [expr {max($start, abs($other_slot) + 1)}]
+        }
+    }
+    for {set slot $start} {![slot_free $slot $low $high] || ![slot_free -$slot $low $high]} {incr slot} {}
     dict set spines $net [list -$slot $low $high]
     dict set spines $partner($net) [list $slot $low $high]
 }

@@ -48,8 +48,10 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit b42dcc8 (`.ci/run`, which runs
-`signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`), with bod_core
+Every figure below is from the CI run on a clean clone of commit fba79d2 (`.ci/run`, which runs
+`signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`), except the
+100 us vdd ramp row, whose run at slow stopped there and which comes from `signoff sim
+signoff/lawful_rail.toml powerup_ramp --corner tt,slow,fast` after its step cap was halved. Every bench simulates bod_core
 extracted from its layout (capacitance only) and the rest of the monitor as schematic with wire
 estimates, the logic as transistors. The trip rows give the mean minus and plus three standard
 deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
@@ -58,37 +60,38 @@ passives).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| trip error, 3.3 V range, fast mode (mV) | within ±75 | −46.4 / +38.7 | −42.2 / +46.5 | −50.9 / +37.4 | met |
-| trip error, 3.3 V range, slow mode (mV) | within ±75 | −44.1 / +36.2 | −42.0 / +42.0 | −45.7 / +33.5 | met |
-| trip error, 1.8 V range, fast mode (mV) | within ±45 | −27.6 / +25.0 | −25.3 / +30.1 | −29.8 / +24.4 | met |
-| trip error, 1.8 V range, slow mode (mV) | within ±45 | −26.5 / +23.4 | −26.1 / +27.1 | −27.1 / +21.5 | met |
-| stretch: trip error, 3.3 V range, both modes (mV) | within ±40 | as above | as above | as above | missed at every corner (stretch row, gates nothing) |
-| decision time, 2 mV overdrive (ns), core configuration | under 5 | 3.196 | 4.697 | 2.639 | met |
+| trip error, 3.3 V range, fast mode (mV) | within ±75 | −26.5 / +21.7 | −26.9 / +18.4 | −28.4 / +29.4 | met |
+| trip error, 3.3 V range, slow mode (mV) | within ±75 | −26.5 / +21.3 | −26.1 / +18.5 | −26.3 / +27.9 | met |
+| trip error, 1.8 V range, fast mode (mV) | within ±45 | −16.2 / +10.9 | −16.3 / +9.3 | −17.6 / +15.9 | met |
+| trip error, 1.8 V range, slow mode (mV) | within ±45 | −15.9 / +11.7 | −15.4 / +10.0 | −16.2 / +15.4 | met |
+| stretch: trip error, 3.3 V range, both modes (mV) | within ±40 | as above | as above | as above | met (stretch row, gates nothing) |
+| decision time, 2 mV overdrive (ns), core configuration | under 5 | 2.605 | 3.657 | 2.181 | met |
 | false resets under core-supply ripple, 3.3 V range | 0 | 0 | 0 | 0 | met |
 | false resets under core-supply ripple, 1.8 V range | 0 | 0 | 0 | 0 | met |
-| reset time after a step through the trip (ns) | at most 400 | 255.23 | 256.48 | 256.11 | met |
+| reset time after a step through the trip (ns) | at most 400 | 255.95 | 256.37 | 256.03 | met |
 | response cases that waited a full clock period | at least 1 | 4 | 4 | 4 | met |
-| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 18.16 | | | met |
+| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 19.89 (vdd 5.87, rail 13.59, vrst 0.43) | | | met |
 | whole monitor function, missed expectations | 0 | 0 | 0 | 0 | met |
 | collapse cases without reset in 400 ns | 0 | 0 | 0 | 0 | met |
 | power-up, five supply orders, misses | 0 | 0 | 0 | 0 | met |
 | power-up, vrst rising under a live core, misses | 0 | 0 | 0 | 0 | met |
-| power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
+| power-up, 100 us vdd ramp, misses (signoff sim, see above) | 0 | 0 | 0 | 0 | met |
 | model against transistors, trip (mV) | within ±10 | | | | not built (pending) |
 | logic bench failures, flow violations and slack | 0, 0, ≥ 0 | | | | not built (pending) |
 
-The trip rows give the mean minus and plus three standard deviations of 30 samples. The decision
-time is the worse of the two signs. The rows from function on, and the trip, ripple and response
-rows, simulate the whole monitor with the core extracted. The core's own configuration also passes
-DRC (no violation) and LVS (50 devices, 9 ports), with 312 fF of extracted wiring and an area of
-12511 um². The planted faults (a crossed input-pair drain in the layout, and a vrst detector whose
-sense device sits on the wrong tap of its diode string) were caught by LVS and by the powerup_vrst
-row.
+The decision time is the worse of the two signs. The rows from function on, and the trip, ripple
+and response rows, simulate the whole monitor with the core extracted. The core's own configuration
+also passes DRC (no violation) and LVS (50 devices, 9 ports), with 334 fF of extracted
+wiring and an area of 13689 um². The planted faults (a crossed input-pair drain in the layout, and a
+vrst detector whose sense device sits on the wrong tap of its diode string) were caught by LVS and
+by the powerup_vrst row.
 
-That CI run ended SIGNOFF OPEN for the monitor's configuration (only pending rows failed) and
-SIGNOFF PASS for the core's, and took 94 minutes on 8 cores, over the 45-minute aim (design notes,
-bench run times). Everything still open is listed in `signoff/pending`, which `make test` prints first: the model, the logic's benches and flow, the
-two faults that come with them, the datasheet, and the stretch rows.
+That CI run ended SIGNOFF FAIL for the monitor's configuration, because of the stopped powerup_ramp
+run (every other failing row is pending), and SIGNOFF PASS for the core's. It took 101 minutes on 8
+cores, over the 45-minute aim (design notes, bench run times). The full CI has not been run again
+after the power-up bench was changed. Everything still open is listed in `signoff/pending`, which `make test`
+prints first: the model, the logic's benches and flow, the two faults that come with them, and the
+datasheet.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
