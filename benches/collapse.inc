@@ -1,5 +1,6 @@
 * rail steps from its normal level to several low levels, reset_n low within 400 ns of each
-.param level=0 start=3.3 t_step=2.337u
+* released about 1.7 us after por_n (sixteen decisions); each step starts 37 ns after a clock edge
+.param level=0 start=3.3 t_step=2.037u
 vmon vmon 0 pwl(0 {start} {t_step} {start} {t_step + 10n} {level})
 vdd vdd 0 {vdd}
 vrst vrst 0 {vrst}
@@ -42,7 +43,7 @@ let starts[10] = 1.8
 let levels[10] = 1.57
 let ranges[10] = 1
 
-let step_time = 2.337u
+let step_time = 2.037u
 let released_time = step_time - 20n
 let deadline = step_time + 400n
 let stop_time = deadline + 10n
@@ -56,14 +57,25 @@ while case_index lt 11
   alterparam level = $&end_level
   alterparam range18 = $&range_value
   reset
-  tran 0.5n $&stop_time 0 0.5n
-  meas tran released find v(reset_n) at=$&released_time
-  meas tran asserted find v(reset_n) at=$&deadline
-  set released_text = "$&released"
-  set asserted_text = "$&asserted"
+  * steps capped at a 50th of the clock period, as in the trip search
+  tran 0.5n $&stop_time 0 2n
+  * a transient that stopped is measured no further and counts as a miss
+  let finished = time[length(time) - 1] ge stop_time * 0.9999
+  set finished_text = "$&finished"
+  set released_text = "none (the transient stopped)"
+  set asserted_text = "none"
+  if $finished_text gt 0.5
+    meas tran released find v(reset_n) at=$&released_time
+    meas tran asserted find v(reset_n) at=$&deadline
+    set released_text = "$&released"
+    set asserted_text = "$&asserted"
+  end
   setplot const
   destroy all
-  let miss = ($released_text lt half_vrst) or ($asserted_text gt half_vrst)
+  let miss = 1
+  if $finished_text gt 0.5
+    let miss = ($released_text lt half_vrst) or ($asserted_text gt half_vrst)
+  end
   echo "case $&start_level V to $&end_level V, range18 $&range_value: released $released_text, at 400 ns $asserted_text, miss $&miss"
   let misses = misses + miss
   let case_index = case_index + 1

@@ -51,6 +51,7 @@ setplot const
 * threshold: the difference at which the decision at 2 us turns from below to above
 let low = -0.02
 let high = 0.02
+let stopped = 0
 let probe_count = 0
 while probe_count lt 11
   let level = (low + high) / 2
@@ -58,10 +59,19 @@ while probe_count lt 11
   alterparam second = $&level
   reset
   tran 0.1n 2.1u
-  meas tran decision find v(below) at=2.08u
-  set decision_text = "$&decision"
+  * a transient that stopped counts, and no figure of the bench is printed
+  let finished = time[length(time) - 1] ge 2.1u * 0.9999
+  set finished_text = "$&finished"
+  set decision_text = "0"
+  if $finished_text gt 0.5
+    meas tran decision find v(below) at=2.08u
+    set decision_text = "$&decision"
+  end
   setplot const
   destroy all
+  if $finished_text lt 0.5
+    let stopped = stopped + 1
+  end
   if $decision_text gt half_vdd
     let low = level
   else
@@ -71,7 +81,9 @@ while probe_count lt 11
 end
 let threshold = (low + high) / 2
 let threshold_mv = threshold * 1000
-echo "threshold_mv = $&threshold_mv"
+if stopped eq 0
+  echo "threshold_mv = $&threshold_mv"
+end
 
 * each sign starts from the opposite latched state
 let signs = vector(2)
@@ -86,25 +98,32 @@ while sign_index lt 2
   alterparam second = $&target
   reset
   tran 0.1n 2.1u
-  meas tran clock_edge when v(clk)=$&half_vdd rise=3
-  meas tran before find v(below) at=1.9u
-  meas tran decision find v(below) at=2.08u
-  if sign gt 0
-    meas tran output_edge when v(below)=$&half_vdd fall=1 from=1.95u
-  else
-    meas tran output_edge when v(below)=$&half_vdd rise=1 from=1.95u
+  let finished = time[length(time) - 1] ge 2.1u * 0.9999
+  set finished_text = "$&finished"
+  set time_text = "0"
+  set valid_text = "0"
+  set valid_end_text = "0"
+  if $finished_text gt 0.5
+    meas tran clock_edge when v(clk)=$&half_vdd rise=3
+    meas tran before find v(below) at=1.9u
+    meas tran decision find v(below) at=2.08u
+    if sign gt 0
+      meas tran output_edge when v(below)=$&half_vdd fall=1 from=1.95u
+    else
+      meas tran output_edge when v(below)=$&half_vdd rise=1 from=1.95u
+    end
+    let time_ns = (output_edge - clock_edge) * 1e9
+    let right_start = (sign gt 0 and before gt half_vdd) or (sign lt 0 and before lt half_vdd)
+    let right_end = (sign gt 0 and decision lt half_vdd) or (sign lt 0 and decision gt half_vdd)
+    set time_text = "$&time_ns"
+    set valid_text = "$&right_start"
+    set valid_end_text = "$&right_end"
   end
-  let time_ns = (output_edge - clock_edge) * 1e9
-  let right_start = (sign gt 0 and before gt half_vdd) or (sign lt 0 and before lt half_vdd)
-  let right_end = (sign gt 0 and decision lt half_vdd) or (sign lt 0 and decision gt half_vdd)
-  set time_text = "$&time_ns"
-  set valid_text = "$&right_start"
-  set valid_end_text = "$&right_end"
   setplot const
   destroy all
   let overdrive_mv = sign * 2
   echo "overdrive_mv = $&overdrive_mv"
-  if $valid_text gt 0.5 and $valid_end_text gt 0.5
+  if stopped eq 0 and $valid_text gt 0.5 and $valid_end_text gt 0.5
     echo "time_ns = $time_text"
   end
   let sign_index = sign_index + 1

@@ -6,16 +6,16 @@ vref vref 0 0.6
 rref vref vref_in 1k
 
 * fast mode: vrst first, then the rail, then vdd and por_n
-vrst vrst 0 pwl(0 0 1u {vrst})
-vdd vdd 0 pwl(0 0 3u 0 4u {vdd} 28u {vdd} 29u 0)
-vpor por_source 0 pwl(0 0 5u 0 5.01u {vdd} 28u {vdd} 28.01u 0)
+vrst vrst 0 pwl(0 0 0.5u {vrst})
+vdd vdd 0 pwl(0 0 1.2u 0 1.7u {vdd} 25.2u {vdd} 26.2u 0)
+vpor por_source 0 pwl(0 0 2.2u 0 2.21u {vdd} 25.2u {vdd} 25.21u 0)
 rpor por_source por_n 100
-vmon vmon 0 pwl(0 0 2u 0 2.5u 3.3 8u 3.3 8.01u 2.7 9u 2.7 9.01u 3.3 12u 3.3 12.01u 0 13u 0 13.1u 3.3 16u 3.3 16.1u 1.8 20u 1.8 20.01u 1.5 21u 1.5 21.01u 1.8 24u 1.8 24.01u 0 25u 0 25.1u 1.8 35u 1.8)
-vrange range_source 0 pwl(0 0 17u 0 17.01u 1.8 20u 1.8 20.01u 1.5 21u 1.5 21.01u 1.8 24u 1.8 24.01u 0 25u 0 25.1u 1.8 35u 1.8)
+vmon vmon 0 pwl(0 0 0.6u 0 1.1u 3.3 5.2u 3.3 5.21u 2.7 6.2u 2.7 6.21u 3.3 9.2u 3.3 9.21u 0 10.2u 0 10.3u 3.3 13.2u 3.3 13.3u 1.8 17.2u 1.8 17.21u 1.5 18.2u 1.5 18.21u 1.8 21.2u 1.8 21.21u 0 22.2u 0 22.3u 1.8 29.2u 1.8)
+vrange range_source 0 pwl(0 0 14.2u 0 14.21u 1.8 17.2u 1.8 17.21u 1.5 18.2u 1.5 18.21u 1.8 21.2u 1.8 21.21u 0 22.2u 0 22.3u 1.8 29.2u 1.8)
 rrange range_source range18 1k
 
 * the clock buffer sits on vdd, so the clock goes when vdd goes
-vclk clk_source 0 pulse(0 {vdd} 4u 0.5n 0.5n {period/2 - 0.5n} {period})
+vclk clk_source 0 pulse(0 {vdd} 1.7u 0.5n 0.5n {period/2 - 0.5n} {period})
 rclk clk_source clk_in 100
 xclock clk clk_in vdd 0 sg13g2_buf_4
 
@@ -30,42 +30,50 @@ setplot const
 * expected reset_n levels, 1 high and 0 low
 let check_times = vector(18)
 let check_levels = vector(18) * 0
-let check_times[0] = 2u
-let check_times[1] = 4.9u
-let check_times[2] = 7.5u
+let check_times[0] = 0.58u
+let check_times[1] = 2.1u
+let check_times[2] = 4.7u
 let check_levels[2] = 1
-let check_times[3] = 8.6u
-let check_times[4] = 11.5u
+let check_times[3] = 5.8u
+let check_times[4] = 8.7u
 let check_levels[4] = 1
-let check_times[5] = 12.4u
-let check_times[6] = 15.5u
+let check_times[5] = 9.6u
+let check_times[6] = 12.7u
 let check_levels[6] = 1
-let check_times[7] = 16.6u
-let check_times[8] = 19.5u
+let check_times[7] = 13.8u
+let check_times[8] = 16.7u
 let check_levels[8] = 1
-let check_times[9] = 20.6u
-let check_times[10] = 23.5u
+let check_times[9] = 17.8u
+let check_times[10] = 20.7u
 let check_levels[10] = 1
-let check_times[11] = 24.4u
-let check_times[12] = 27.5u
+let check_times[11] = 21.6u
+let check_times[12] = 24.7u
 let check_levels[12] = 1
-let check_times[13] = 30u
-let check_times[14] = 34.5u
+let check_times[13] = 27.2u
+let check_times[14] = 29.1u
 let check_times[15] = 19u
 let check_levels[15] = 1
 let check_times[16] = 23.5u
 let check_times[17] = 42.5u
 let check_levels[17] = 1
 
-tran 1n 35u 0 0.5n
+* steps capped at a 50th of the 100 ns period, as in the trip search
+tran 1n 29.2u 0 2n
+* a transient that stopped is measured no further, and each of its checks counts as a miss
+let finished = time[length(time) - 1] ge 29.2u * 0.9999
+set finished_text = "$&finished"
 let fails = 0
 let check_index = 0
 while check_index lt 15
   let at_time = check_times[check_index]
-  meas tran level_seen find v(reset_n) at=$&at_time
-  set seen_text = "$&level_seen"
   let wanted = check_levels[check_index]
-  let miss = (wanted gt 0.5 and $seen_text lt 0.9 * vrst_value) or (wanted lt 0.5 and $seen_text gt 0.1 * vrst_value)
+  let miss = 1
+  set seen_text = "none (the transient stopped)"
+  if $finished_text gt 0.5
+    meas tran level_seen find v(reset_n) at=$&at_time
+    set seen_text = "$&level_seen"
+    let miss = (wanted gt 0.5 and $seen_text lt 0.9 * vrst_value) or (wanted lt 0.5 and $seen_text gt 0.1 * vrst_value)
+  end
   echo "fast mode at $&at_time s: reset_n $seen_text V, expected level $&wanted, miss $&miss"
   let fails = fails + miss
   let check_index = check_index + 1
@@ -81,16 +89,22 @@ alter @vpor[pwl] = [ 0 0 0.5u 0 0.51u $&vdd_value 50u $&vdd_value ]
 alter @vmon[pwl] = [ 0 3.3 20u 3.3 20.01u 2.7 24u 2.7 24.01u 3.3 50u 3.3 ]
 alter @vrange[pwl] = [ 0 0 50u 0 ]
 alter @vclk[pulse] = [ 0 $&vdd_value 1u 0.5n 0.5n 499.5n 1u ]
-* steps capped at a 200th of the 1 us period, as in the slow-mode trip search
+* steps capped at a 200th of the 1 us period
 tran 1n 43u 0 5n
+let finished = time[length(time) - 1] ge 43u * 0.9999
+set finished_text = "$&finished"
 let fails = $fast_fails
 let check_index = 15
 while check_index lt 18
   let at_time = check_times[check_index]
-  meas tran level_seen find v(reset_n) at=$&at_time
-  set seen_text = "$&level_seen"
   let wanted = check_levels[check_index]
-  let miss = (wanted gt 0.5 and $seen_text lt 0.9 * vrst_value) or (wanted lt 0.5 and $seen_text gt 0.1 * vrst_value)
+  let miss = 1
+  set seen_text = "none (the transient stopped)"
+  if $finished_text gt 0.5
+    meas tran level_seen find v(reset_n) at=$&at_time
+    set seen_text = "$&level_seen"
+    let miss = (wanted gt 0.5 and $seen_text lt 0.9 * vrst_value) or (wanted lt 0.5 and $seen_text gt 0.1 * vrst_value)
+  end
   echo "slow mode at $&at_time s: reset_n $seen_text V, expected level $&wanted, miss $&miss"
   let fails = fails + miss
   let check_index = check_index + 1

@@ -35,13 +35,13 @@ while case_index lt case_count
   let vdd_start = vdd_starts[case_index]
   let vdd_end = vdd_start + vdd_ramps[case_index]
   let vmon_start = vmon_starts[case_index]
-  let vmon_end = vmon_start + 1u
+  let vmon_end = vmon_start + vmon_ramps[case_index]
   let period = periods[case_index]
 
   * por_n follows vdd and the clock runs from the start; decisions above can begin once the
   * rail passes its trip on the way up and vrst can drive the tap switches
   let por_time = vdd_end + por_delays[case_index]
-  let rail_ready = vmon_start + 1u * 2.9 / 3.3
+  let rail_ready = vmon_start + vmon_ramps[case_index] * 2.9 / 3.3
   let drive_time = vrst_start + vrst_ramps[case_index] * drive_level / vrst_value
   let ready_time = por_time
   if rail_ready gt ready_time
@@ -51,11 +51,13 @@ while case_index lt case_count
     let ready_time = drive_time
   end
   let window_end = ready_time + 15 * period
+  * released twenty periods after that point, or twenty periods after vrst is up if later,
+  * since the vrst detector holds the debounce block in reset until vrst is well above drive_level
   let release_time = ready_time + 20 * period
-  if vrst_end gt release_time
-    let release_time = vrst_end
+  if vrst_end + 20 * period gt release_time
+    let release_time = vrst_end + 20 * period
   end
-  let release_time = release_time + 0.5u
+  let release_time = release_time + 0.2u
   let stop_time = release_time + 0.1u
   let half_period = period / 2 - 0.5n
   let por_edge = por_time + 10n
@@ -68,8 +70,8 @@ while case_index lt case_count
 
   set worst_text = "-1"
   set released_text = "0"
-  * a 200th of the period, at most 2.5 ns; at 5 ns the slow-mode vdd ramp stopped in a decision
-  let max_step = period / 200
+  * a 50th of the period, at most 2.5 ns; at 5 ns the slow-mode vdd ramp stopped in a decision
+  let max_step = period / 50
   if max_step gt 2.5n
     let max_step = 2.5n
   end

@@ -8,38 +8,39 @@ whole monitor through the supply orders other than vrst, rail, vdd
 .control
 let case_count = 5
 let vrst_starts = vector(5) * 0
-let vrst_ramps = vector(5) * 0 + 1u
+let vrst_ramps = vector(5) * 0 + 0.5u
 let vdd_starts = vector(5) * 0
-let vdd_ramps = vector(5) * 0 + 1u
+let vdd_ramps = vector(5) * 0 + 0.5u
 let vmon_starts = vector(5) * 0
+let vmon_ramps = vector(5) * 0 + 0.5u
 let periods = vector(5) * 0 + 100n
 let por_delays = vector(5) * 0 + 0.5u
 let drive_level = 1
 
 * vdd, vrst, rail
 let vdd_starts[0] = 0.2u
-let vrst_starts[0] = 1.7u
-let vmon_starts[0] = 3.2u
+let vrst_starts[0] = 0.9u
+let vmon_starts[0] = 1.6u
 
 * vdd, rail, vrst
 let vdd_starts[1] = 0.2u
-let vmon_starts[1] = 1.7u
-let vrst_starts[1] = 3.2u
+let vmon_starts[1] = 0.9u
+let vrst_starts[1] = 1.6u
 
 * rail, vdd, vrst
 let vmon_starts[2] = 0.2u
-let vdd_starts[2] = 1.7u
-let vrst_starts[2] = 3.2u
+let vdd_starts[2] = 0.9u
+let vrst_starts[2] = 1.6u
 
 * rail, vrst, vdd
 let vmon_starts[3] = 0.2u
-let vrst_starts[3] = 1.7u
-let vdd_starts[3] = 3.2u
+let vrst_starts[3] = 0.9u
+let vdd_starts[3] = 1.6u
 
 * vrst, vdd, rail
 let vrst_starts[4] = 0.2u
-let vdd_starts[4] = 1.7u
-let vmon_starts[4] = 3.2u
+let vdd_starts[4] = 0.9u
+let vmon_starts[4] = 1.6u
 .endc
 .include powerup.inc
 .end

@@ -9,6 +9,7 @@ let case_count = 1
 let vrst_starts = vector(2) * 0 + 0.2u
 let vrst_ramps = vector(2) * 0 + 1u
 let vmon_starts = vector(2) * 0 + 0.2u
+let vmon_ramps = vector(2) * 0 + 1u
 let vdd_starts = vector(2) * 0 + 1.5u
 let vdd_ramps = vector(2) * 0 + 100u
 let periods = vector(2) * 0 + 1u

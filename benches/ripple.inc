@@ -22,7 +22,8 @@ save v(xmonitor.below) v(reset_n)
 .control
 let rail = trip_fast + 0.02
 let clock_period = 100.1n
-let window_start = 3u
+* the monitor releases about 1.7 us after por_n (sixteen decisions)
+let window_start = 2.2u
 let window_end = window_start + 200 * clock_period
 alterparam level = $&rail
 alterparam start = $&rail
@@ -30,7 +31,8 @@ alterparam ripple = 0.05
 alterparam ripple_period = 20n
 alterparam period = $&clock_period
 reset
-tran 0.5n $&window_end 0 0.5n
+* steps capped at a 50th of the clock period, as in the trip search and every fast-mode window
+tran 0.5n $&window_end 0 2n
 .endc
 .include count_assertions.inc
 .control

@@ -166,7 +166,7 @@ charge by the larger of a relative part and ``chgtol``, whose default is 10 fC. 
 internal nodes carry 2 to 12 fF of wiring and gate and swing about 1 V, so their charge stays near
 or below 10 fC, the step control did not follow them, and steps of 0.1 ns ran straight through a
 regeneration with time constants of tens of ps, where a Newton iterate could diverge. Every
-simulation now runs with ``chgtol=1e-16``. The three stopped decks then ran through, with trips
+simulation then ran with ``chgtol=1e-16`` (now ``1e-15``, see below). The three stopped decks then ran through, with trips
 within 2 mV of those of other settings (-14.84, -33.05 and 5.39 mV in fast mode), and the 30-sample
 sign-off run of commit b42dcc8 finished all 180 trip runs. The same slow and fast runs through
 ``signoff sim`` draw the same samples and gave the same figures, so they are not counted twice. A
@@ -189,8 +189,8 @@ with each comparator, and a stop in any of them would void its row.
 machine, and 5 us of the ripple bench's window 189 s against 287 s (``runs/lead/prof``). Over the
 two draws of the trip rows (``runs/lead/c15_*`` and ``c15s1_*``, 300 runs) no run stopped, and the
 trips of the second draw matched those at ``1e-16`` within one search step (0.94 mV in fast mode,
-0.56 mV in slow mode). The benches of the whole monitor, which hold far more decisions than the
-trip runs, have not been counted at ``1e-15``, so the configurations keep ``1e-16``.
+0.56 mV in slow mode). The configurations hold ``1e-15`` since the commit after 18e529d (see
+"Charge tolerance and step caps of the whole monitor").
 
 Replica string
 --------------
@@ -291,14 +291,88 @@ Step caps
 
 The trip search caps its steps at a 50th of the clock period (2 ns in fast mode, 20 ns in slow mode)
 in place of a 200th. Without mismatch that moved no trip by more than one search step (table above)
-and halved the run time. Every other transient caps its steps at a 200th of its clock period, 0.5 ns
-in fast mode and 5 ns in slow mode (function and power). The slow-mode power-up case (the 100 us
-vdd ramp) caps them at 2.5 ns, since it stopped at 5 ns.
+and halved the run time. The fast-mode windows of the whole monitor (ripple, response, function,
+collapse, power-up) cap their steps at a 50th of the period as well, 2 ns; they capped them at a
+200th up to commit 18e529d (see "Charge tolerance and step caps of the whole monitor"). The slow-mode windows of function and power cap
+them at a 200th of the period, 5 ns, and the slow-mode power-up case (the 100 us vdd ramp) at
+2.5 ns, since it stopped at 5 ns. The decision bench keeps ngspice's own step of 0.1 ns.
 
 A 50th of the period was tried on the benches of the whole monitor as well. The power bench then
 stopped on "timestep too small" at 3.1 us with a 20 ns cap (``runs/lead/prof/long_tt``, tt), and the
 fast-mode benches ran barely faster, because the step control already holds their steps near
 0.13 ns around every clock and ripple edge. That change was dropped.
+
+Charge tolerance and step caps of the whole monitor
+---------------------------------------------------
+
+Every simulation runs with ``chgtol=1e-15`` (``1e-16`` up to commit 18e529d), the setting counted
+over 300 trip runs without a stop (see "Transient stops inside a decision"), and every fast-mode
+transient caps its steps at a 50th of the period, 2 ns, as the trip search has done since commit
+b42dcc8. Up to commit 18e529d the windows of the whole monitor capped them at a 200th, 0.5 ns.
+
+To bring the sign-off run under 45 minutes, the windows of the whole monitor were first run at
+ngspice's default ``chgtol`` (10 fC) with a 1 ns cap, keeping ``1e-15`` for the trip searches and
+the decision bench, whose last decisions lie within a millivolt or two of the threshold. The
+reasoning was that the other decisions have at least the 4.1 mV that 20 mV at the rail gives at
+the tap in the ripple bench, and that the two CI runs of commit dd091c6 had run these benches at
+the default with a 0.5 ns cap at every corner without a stop. It failed. In a run of every bench of
+the whole monitor at tt, slow and fast (``signoff sim signoff/lawful_rail.toml ripple33 ripple18
+response function collapse powerup powerup_vrst powerup_ramp power --corner tt,slow,fast -j 8``,
+``runs/lead/pre``) three runs stopped on "timestep too small", ngspice naming the string's node n1
+as in the trip runs: the slow-mode window of function at the slow corner (0.5 us in), power at the
+slow corner (22.4 us in; sign-off runs power at tt only), and two of the five supply orders of
+powerup at the fast corner, both 2.25 us in, while the rail ramped up through its trip, where some
+decisions are taken within millivolts of the threshold. The default was dropped; the cause is the
+one found in the trip runs, and rail ramps put near-threshold decisions into the benches of the
+whole monitor too. Every other run of that set finished, with the figures of the runs below.
+
+The time each setting takes was measured on one 5 us window of the ripple bench at tt (rail 20 mV
+above the trip, ripple on), each run alone on one thread but with six other runs on the machine
+(``runs/lead/rexp``), and on the first 8 us of the function bench (``runs/lead/exp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Ripple window: time points, seconds
+     - Function window: time points, seconds
+   * - ``chgtol=1e-16``, cap 0.5 ns
+     - 39331, 195
+     - 32889, 179
+   * - ``chgtol=1e-15``, cap 0.5 ns
+     - 26927, 138
+     - 26072, 134
+   * - ``chgtol=1e-15``, cap 1 ns
+     - 23711, 123
+     - 18582, 101
+   * - ``chgtol=1e-15``, cap 2 ns
+     - not run
+     - 14854, 83
+   * - ``chgtol=1e-14``, cap 0.5 ns
+     - 18432, 93
+     - 21058, 108
+   * - ``chgtol=1e-14``, cap 1 ns
+     - 14149, 77
+     - 13453, 75
+
+Matrix load takes 85% of the time, so ngspice's KLU solver in place of Sparse 1.3 changed nothing
+(177 s against 179 s for the function window), and gear integration took more points (39967 against
+32889). Run through ``signoff sim`` at tt on two copies of the tree at once, four runs each, both
+with the 1 ns cap (``runs/lead/sim_v15`` with ``1e-15`` everywhere and ``runs/lead/sim_v14`` with
+the windows at the default), ripple33 took 12.9 against 9.1 minutes, ripple18 13.2 against 9.6,
+function 11.4 against 7.8 and powerup 6.5 against 4.6. The figures agreed: reset_ns 248.95 to
+255.95 in both, power 19.90 against 19.92 uW, no false reset, and no function, collapse or
+power-up miss except one powerup_vrst miss in both, from a release check that is now corrected
+(see "Power-up in every supply order"). ngspice's ``reset`` restores the deck's options, so in
+collapse and response, where the option stood before ``reset``, the default had not taken effect
+in that pair of runs.
+
+The windows carry no mismatch, so each run at a corner is one fixed simulation: a sign-off run
+that finishes shows that the present circuits and benches run through, and any change to them is
+shown again only by its own run. Since the stops seen here, every measurement of a window also
+checks that its transient reached its end, and counts a stopped one as a miss or prints no figure
+(known-answer cases ``function_stopped.sp``, ``collapse_stopped.sp``, ``response_stopped.sp`` and
+``decision_stopped.sp``). The sign-off command also reports a stopped run as giving no value.
 
 Trip search steps
 -----------------
@@ -861,11 +935,12 @@ device's load about 0.1 uA from vdd.
 Power-up in every supply order
 ------------------------------
 
-The power-up benches bring the supplies up in the orders below, with ramps of 1 us and ``por_n``
-rising 0.5 us after vdd. ``reset_n`` must stay below a tenth of vrst from the moment vrst passes
-1 V until fifteen clock periods after the latest of ``por_n`` rising, the rail passing its trip and
-vrst passing 1 V, and it must be released twenty periods after that point (or 0.5 us after vrst
-is up, if later). Each case counts a miss for a pulse above a tenth of vrst in the window, for a
+The power-up benches bring the supplies up in the orders below, each supply starting 0.7 us after
+the one before it, with ramps of 0.5 us (1 us in powerup_vrst and powerup_ramp, except the ramps
+named there) and ``por_n`` rising 0.5 us after vdd. ``reset_n`` must stay below a tenth of vrst from
+the moment vrst passes 1 V until fifteen clock periods after the latest of ``por_n`` rising, the
+rail passing its trip and vrst passing 1 V, and it must be released twenty periods after that point
+or twenty periods after vrst is up, whichever is later, with 0.2 us more for the release to show. Each case counts a miss for a pulse above a tenth of vrst in the window, for a
 missing release and for a transient that stopped.
 
 .. list-table::
@@ -876,10 +951,18 @@ missing release and for a transient that stopped.
    * - powerup
      - vdd, vrst, rail; vdd, rail, vrst; rail, vdd, vrst; rail, vrst, vdd; vrst, vdd, rail
    * - powerup_vrst
-     - vrst rising over 5 us with vdd and the rail up, once before ``por_n`` rises and once after
-       the core has released reset
+     - vrst rising over 2 us with vdd and the rail up, once before ``por_n`` rises (3 us after vdd)
+       and once from 1.8 us after ``por_n``, when the core would have released reset
    * - powerup_ramp
      - vrst and the rail first, then vdd rising over 100 us, slow mode
+
+The benches were shortened in the working tree after commit 18e529d (ramps of 1 us and 1.5 us
+between supplies in powerup, a 5 us vrst ramp in powerup_vrst). With the 2 us vrst ramp, the case
+in which vrst rises after ``por_n`` missed its release check at tt (``runs/lead/sim_v14`` and
+``sim_v15``): the check stood twenty periods after vrst passed 1 V, but the vrst detector holds the
+debounce block in reset until vrst passes its trip (1.71 V at tt), and sixteen decisions follow
+that. With the 5 us ramp the check had fallen 0.5 us after vrst was fully up, well after release.
+The check now also waits twenty periods after vrst is up, which is the rule stated above.
 
 In the CI run of commit b42dcc8 every case passed at tt, slow and fast, on the extracted core: 0
 misses in each of the three benches at each corner. In earlier ``signoff sim`` runs of the five orders (tt

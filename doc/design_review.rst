@@ -148,16 +148,20 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - serious
      - The step control did not follow the comparator's internal nodes, whose charge is below
        ngspice's default charge tolerance, and Newton diverged inside a decision. Every simulation
-       now runs with ``chgtol=1e-16``. The trip search ends at the first transient that stops and
-       prints no trip figure.
-     - the trip rows at every corner; ``trip33_stopped.sp`` of the measurement tests
+       runs with ``chgtol=1e-15`` (``1e-16`` up to commit 18e529d). The trip search ends at the
+       first transient that stops and prints no trip figure, and every other measurement counts a
+       stopped transient as a miss or prints no figure.
+     - the trip rows at every corner; ``trip33_stopped.sp`` and the other ``_stopped`` cases of
+       the measurement tests
    * - L3
      - Sampling slow and fast adds 120 trip runs to a sign-off run that already took 26 to 33 minutes.
      - minor
      - The replica string keeps single units only within 16 units of each tap (188 rhigh units in
        place of 236), the trip search caps its steps at a 50th of the clock period and takes 15 in
        place of 18 transients, the power bench caps its steps at a 200th of the slow period, and
-       the two configurations run at once. The sign-off run still takes longer than 45 minutes.
+       the two configurations run at once. The windows of the whole monitor were then shortened and
+       cap their fast-mode steps at 2 ns, and the charge tolerance is ``1e-15`` (design notes,
+       "Charge tolerance and step caps of the whole monitor").
      - CI wall time (design notes, bench times)
    * - L4
      - Only one power-up order was run. With vdd and the rail up before vrst, the comparator read two

@@ -19,6 +19,7 @@ let vrst_ramps = vector(2) * 0 + 1u
 let vdd_starts = vector(2) * 0
 let vdd_ramps = vector(2) * 0 + 1u
 let vmon_starts = vector(2) * 0
+let vmon_ramps = vector(2) * 0 + 1u
 let periods = vector(2) * 0 + 100n
 let por_delays = vector(2) * 0 + 0.5u
 let drive_level = 1
