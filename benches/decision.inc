@@ -37,8 +37,9 @@ vinn inn_source 0 pwl(0 {0.6 - first / 2} 400n {0.6 - first / 2} 410n {0.6 - sec
 xnetwork_p inp_source inp 0 tap_network
 xnetwork_n inn_source inn 0 tap_network
 
-* two cycles latch the first input, then the clock rests while the second settles
-vclk clk_source 0 pwl(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0 200n 0 200.5n {vdd} 250n {vdd} 250.5n 0 2u 0 2.0005u {vdd} 2.05u {vdd} 2.0505u 0)
+* two cycles latch the first input, then the clock rests while the second settles: 0.8 us after
+* a 12 mV step the difference lies within 4 uV of its value 1.6 us after it, at tt and slow
+vclk clk_source 0 pwl(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0 200n 0 200.5n {vdd} 250n {vdd} 250.5n 0 1.2u 0 1.2005u {vdd} 1.25u {vdd} 1.2505u 0)
 rclk clk_source clk 100
 
 .csparam half_vdd={vdd/2}
@@ -48,7 +49,7 @@ set num_threads=1
 save v(below) v(clk)
 setplot const
 
-* threshold: the difference at which the decision at 2 us turns from below to above
+* threshold: the difference at which the decision at 1.2 us turns from below to above
 let low = -0.02
 let high = 0.02
 let stopped = 0
@@ -58,13 +59,13 @@ while probe_count lt 11
   alterparam first = $&level
   alterparam second = $&level
   reset
-  tran 0.1n 2.1u
+  tran 0.1n 1.3u
   * a transient that stopped counts, and no figure of the bench is printed
-  let finished = time[length(time) - 1] ge 2.1u * 0.9999
+  let finished = time[length(time) - 1] ge 1.3u * 0.9999
   set finished_text = "$&finished"
   set decision_text = "0"
   if $finished_text gt 0.5
-    meas tran decision find v(below) at=2.08u
+    meas tran decision find v(below) at=1.28u
     set decision_text = "$&decision"
   end
   setplot const
@@ -97,20 +98,20 @@ while sign_index lt 2
   alterparam first = $&opposite
   alterparam second = $&target
   reset
-  tran 0.1n 2.1u
-  let finished = time[length(time) - 1] ge 2.1u * 0.9999
+  tran 0.1n 1.3u
+  let finished = time[length(time) - 1] ge 1.3u * 0.9999
   set finished_text = "$&finished"
   set time_text = "0"
   set valid_text = "0"
   set valid_end_text = "0"
   if $finished_text gt 0.5
     meas tran clock_edge when v(clk)=$&half_vdd rise=3
-    meas tran before find v(below) at=1.9u
-    meas tran decision find v(below) at=2.08u
+    meas tran before find v(below) at=1.1u
+    meas tran decision find v(below) at=1.28u
     if sign gt 0
-      meas tran output_edge when v(below)=$&half_vdd fall=1 from=1.95u
+      meas tran output_edge when v(below)=$&half_vdd fall=1 from=1.15u
     else
-      meas tran output_edge when v(below)=$&half_vdd rise=1 from=1.95u
+      meas tran output_edge when v(below)=$&half_vdd rise=1 from=1.15u
     end
     let time_ns = (output_edge - clock_edge) * 1e9
     let right_start = (sign gt 0 and before gt half_vdd) or (sign lt 0 and before lt half_vdd)

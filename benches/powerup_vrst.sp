@@ -1,4 +1,4 @@
-whole monitor with vrst rising over 2 us while vdd and the rail are up
+whole monitor with vrst rising over 1 us while vdd and the rail are up
 .param range18=0 period=100n
 .include ../circuits/bod_monitor.spice
 .include ../build/logic/bod_debounce.spice
@@ -7,7 +7,7 @@ whole monitor with vrst rising over 2 us while vdd and the rail are up
 .control
 let case_count = 2
 let vrst_starts = vector(2) * 0
-let vrst_ramps = vector(2) * 0 + 2u
+let vrst_ramps = vector(2) * 0 + 1u
 let vdd_starts = vector(2) * 0 + 0.2u
 let vdd_ramps = vector(2) * 0 + 1u
 let vmon_starts = vector(2) * 0 + 0.2u
@@ -17,7 +17,7 @@ let por_delays = vector(2) * 0 + 0.5u
 let drive_level = 1
 
 let vrst_starts[0] = 0.5u
-let por_delays[0] = 3u
+let por_delays[0] = 2u
 let vrst_starts[1] = 3.5u
 .endc
 .include powerup.inc

@@ -9,7 +9,7 @@
 .control
 setplot const
 
-* phases: 0 fast bisection, 1 and 2 the slow bracket's ends, 3 slow bisection
+* phases: 0 fast bisection, 3 slow bisection, 1 and 2 a check of the slow bracket's top or bottom
 let phase = 0
 let count = 0
 let low = nominal - span
@@ -25,6 +25,8 @@ let widen_count = 0
 let half_width = 0.003
 let step = 0
 let stopped = 0
+let moved_low = 0
+let moved_high = 0
 while step lt 40 and phase lt 4 and stopped eq 0
   let tstop = (settle_cycles + 2) * period
   let sample_one = (settle_cycles + 0.5) * period
@@ -73,55 +75,61 @@ while step lt 40 and phase lt 4 and stopped eq 0
     if count ge 8
       let trip_fast = (low + high) / 2
       let fast_inside = (trip_fast gt nominal - span + 0.001) and (trip_fast lt nominal + span - 0.001)
-      let phase = 1 + 3 * (slow_search lt 0.5)
+      let phase = 3 + (slow_search lt 0.5)
       let period = slow_period
       let settle_cycles = 2
       let high = trip_fast + half_width
       let low = trip_fast - half_width
-      let level = high
+      let level = (low + high) / 2
+      let count = 0
     end
   else
-    if phase eq 1
+    if phase eq 3
       if is_below
-        let widen_count = widen_count + 1
-        let half_width = half_width * 3
-        let phase = 1 + 3 * (widen_count ge 4)
-        let high = trip_fast + half_width
-        let low = trip_fast - half_width
-        let level = high
+        let low = level
+        let moved_low = 1
       else
-        let phase = 2
-        let level = low
+        let high = level
+        let moved_high = 1
+      end
+      let count = count + 1
+      let level = (low + high) / 2
+      * five halvings of the 6 mV bracket leave 0.19 mV; once both ends have moved the trip lies
+      * inside, and otherwise the end that never moved is tried once
+      if count ge 5
+        let phase = 4
+        if moved_low and moved_high
+          let trip_slow = (low + high) / 2
+          let bracket_ok = 1
+        else
+          if moved_low
+            let phase = 1
+            let level = trip_fast + half_width
+          else
+            let phase = 2
+            let level = trip_fast - half_width
+          end
+        end
       end
     else
-      if phase eq 2
-        if is_below
-          let phase = 3
-          let count = 0
-          let level = (low + high) / 2
+      * phase 1 tries the bracket's top, phase 2 its bottom; a wrong answer widens it threefold,
+      * at most four times, and the bisection starts again
+      if phase lt 3
+        let end_holds = ((phase eq 1) and (is_below eq 0)) or ((phase eq 2) and is_below)
+        if end_holds
+          let trip_slow = (low + high) / 2
+          let bracket_ok = 1
+          let phase = 4
         else
           let widen_count = widen_count + 1
           let half_width = half_width * 3
-          let phase = 1 + 3 * (widen_count ge 4)
+          let phase = 3 + (widen_count ge 4)
           let high = trip_fast + half_width
           let low = trip_fast - half_width
-          let level = high
-        end
-      else
-        if phase eq 3
-          if is_below
-            let low = level
-          else
-            let high = level
-          end
-          let count = count + 1
           let level = (low + high) / 2
-          * five halvings of the 6 mV bracket leave 0.19 mV
-          if count ge 5
-            let trip_slow = (low + high) / 2
-            let bracket_ok = 1
-            let phase = 4
-          end
+          let count = 0
+          let moved_low = 0
+          let moved_high = 0
         end
       end
     end

@@ -393,6 +393,15 @@ up to four times, and is halved five times (0.19 mV) in place of seven halvings 
 of trip33 took 61 s on average in place of 85 s at the slow corner, both with other runs sharing the
 machine.
 
+Up to commit 6ebd28d the slow-mode search tried the bracket's top and bottom before halving it, two
+transients of the fifteen in a run. It now halves the bracket at once and tries an end only when
+that end never moved during the five halvings, that is when every decision fell on one side; once
+both ends have moved, the trip lies between them. A trip inside the bracket gets the same decisions
+and the same figure with two transients fewer. Known-answer cases on an ideal core whose slow-mode
+trip is shifted from its fast-mode trip cover the trip above and below the first bracket
+(``trip33_slow_up.sp``, ``trip33_slow_down.sp``, widened once) and in its top and bottom steps
+(``trip33_slow_top.sp``, ``trip33_slow_bottom.sp``, one end tried).
+
 A looser ``reltol`` (1e-3 in place of 1e-4) gave the same trips within one search step over 120 runs
 (trip33 and trip18, tt and slow, ``runs/lead/prof/sim_r3_tt`` and ``sim_r3_slow``) at about half
 the run time, but three of the runs stopped on "timestep too small" (trip33 tt sample 8, trip33 and
@@ -937,7 +946,7 @@ Power-up in every supply order
 
 The power-up benches bring the supplies up in the orders below, each supply starting 0.7 us after
 the one before it, with ramps of 0.5 us (1 us in powerup_vrst and powerup_ramp, except the ramps
-named there) and ``por_n`` rising 0.5 us after vdd. ``reset_n`` must stay below a tenth of vrst from
+named there) and ``por_n`` rising 0.5 us after vdd (2 us in the first case of powerup_vrst). ``reset_n`` must stay below a tenth of vrst from
 the moment vrst passes 1 V until fifteen clock periods after the latest of ``por_n`` rising, the
 rail passing its trip and vrst passing 1 V, and it must be released twenty periods after that point
 or twenty periods after vrst is up, whichever is later, with 0.2 us more for the release to show. Each case counts a miss for a pulse above a tenth of vrst in the window, for a
@@ -951,13 +960,13 @@ missing release and for a transient that stopped.
    * - powerup
      - vdd, vrst, rail; vdd, rail, vrst; rail, vdd, vrst; rail, vrst, vdd; vrst, vdd, rail
    * - powerup_vrst
-     - vrst rising over 2 us with vdd and the rail up, once before ``por_n`` rises (3 us after vdd)
+     - vrst rising over 1 us with vdd and the rail up, once before ``por_n`` rises (2 us after vdd)
        and once from 1.8 us after ``por_n``, when the core would have released reset
    * - powerup_ramp
      - vrst and the rail first, then vdd rising over 100 us, slow mode
 
 The benches were shortened in the working tree after commit 18e529d (ramps of 1 us and 1.5 us
-between supplies in powerup, a 5 us vrst ramp in powerup_vrst). With the 2 us vrst ramp, the case
+between supplies in powerup, a 5 us vrst ramp in powerup_vrst). With a 2 us vrst ramp, the case
 in which vrst rises after ``por_n`` missed its release check at tt (``runs/lead/sim_v14`` and
 ``sim_v15``): the check stood twenty periods after vrst passed 1 V, but the vrst detector holds the
 debounce block in reset until vrst passes its trip (1.71 V at tt), and sixteen decisions follow

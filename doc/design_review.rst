@@ -157,11 +157,12 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - Sampling slow and fast adds 120 trip runs to a sign-off run that already took 26 to 33 minutes.
      - minor
      - The replica string keeps single units only within 16 units of each tap (188 rhigh units in
-       place of 236), the trip search caps its steps at a 50th of the clock period and takes 15 in
-       place of 18 transients, the power bench caps its steps at a 200th of the slow period, and
+       place of 236), the trip search caps its steps at a 50th of the clock period and takes 13 in
+       place of 18 transients when the slow-mode trip lies inside its first bracket, the power bench caps its steps at a 200th of the slow period, and
        the two configurations run at once. The windows of the whole monitor were then shortened and
-       cap their fast-mode steps at 2 ns, and the charge tolerance is ``1e-15`` (design notes,
-       "Charge tolerance and step caps of the whole monitor").
+       cap their fast-mode steps at 2 ns, the decision bench's clock rests 0.95 us in place of 1.75 us,
+       and the charge tolerance is ``1e-15`` (design notes, "Charge tolerance and step caps of the
+       whole monitor").
      - CI wall time (design notes, bench times)
    * - L4
      - Only one power-up order was run. With vdd and the rail up before vrst, the comparator read two

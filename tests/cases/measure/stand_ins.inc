@@ -6,9 +6,10 @@ btap vtap vss v = v(range18, vss) > 0.5 ? v(vmon, vss) * 43 / 116 : v(vmon, vss)
 erefc vrefc vss vref vss 1
 .ends bod_divider
 
-* below follows inn - inp at once, shifted by the planted offset
+* below follows inn - inp at once, shifted by the planted offset, and by slow_shift more while
+* the clock runs in slow mode
 .subckt bod_core clk inp inn brownout below reset_n vdd vrst vss
-bbelow below vss v = v(vdd, vss) / 2 * (1 + tanh((v(inn) - v(inp) + {offset}) * 1e5))
+bbelow below vss v = v(vdd, vss) / 2 * (1 + tanh((v(inn) - v(inp) + {offset + (period > 500n ? slow_shift : 0)}) * 1e5))
 breset reset_n vss v = v(brownout, vss) > v(vdd, vss) / 2 ? 0 : v(vrst, vss)
 .ends bod_core
 

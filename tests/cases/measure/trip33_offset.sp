@@ -1,5 +1,5 @@
 trip search against an ideal core with a 5 mV input offset
-.param nominal=2.90 range18=0 span=0.12 offset=5m
+.param nominal=2.90 range18=0 span=0.12 offset=5m slow_shift=0
 .include stand_ins.inc
 .param slow_search=1
 .include ../../../benches/trip_core.inc

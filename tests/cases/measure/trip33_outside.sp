@@ -1,5 +1,5 @@
 trip search whose ideal core trips above the searched bracket, which must print no figure
-.param nominal=2.90 range18=0 span=0.12 offset=40m
+.param nominal=2.90 range18=0 span=0.12 offset=40m slow_shift=0
 .include stand_ins.inc
 .param slow_search=1
 .include ../../../benches/trip_core.inc
