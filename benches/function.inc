@@ -51,10 +51,10 @@ let check_times[12] = 24.7u
 let check_levels[12] = 1
 let check_times[13] = 27.2u
 let check_times[14] = 29.1u
-let check_times[15] = 19u
+let check_times[15] = 17.5u
 let check_levels[15] = 1
-let check_times[16] = 23.5u
-let check_times[17] = 42.5u
+let check_times[16] = 20.9u
+let check_times[17] = 38.8u
 let check_levels[17] = 1
 
 * steps capped at a 50th of the 100 ns period, as in the trip search
@@ -86,12 +86,12 @@ destroy all
 alter @vrst[pwl] = [ 0 $&vrst_value 50u $&vrst_value ]
 alter @vdd[pwl] = [ 0 $&vdd_value 50u $&vdd_value ]
 alter @vpor[pwl] = [ 0 0 0.5u 0 0.51u $&vdd_value 50u $&vdd_value ]
-alter @vmon[pwl] = [ 0 3.3 20u 3.3 20.01u 2.7 24u 2.7 24.01u 3.3 50u 3.3 ]
+alter @vmon[pwl] = [ 0 3.3 18u 3.3 18.01u 2.7 21u 2.7 21.01u 3.3 50u 3.3 ]
 alter @vrange[pwl] = [ 0 0 50u 0 ]
 alter @vclk[pulse] = [ 0 $&vdd_value 1u 0.5n 0.5n 499.5n 1u ]
 * steps capped at a 200th of the 1 us period
-tran 1n 43u 0 5n
-let finished = time[length(time) - 1] ge 43u * 0.9999
+tran 1n 39u 0 5n
+let finished = time[length(time) - 1] ge 39u * 0.9999
 set finished_text = "$&finished"
 let fails = $fast_fails
 let check_index = 15

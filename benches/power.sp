@@ -10,12 +10,13 @@ vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
 .control
 set num_threads=1
 save v(reset_n) i(vdd) i(vmon) i(vrst)
-tran 1n 30u 0 5n
+tran 1n 23u 0 5n
 .endc
 .include power_measure.inc
 .csparam vdd_value={vdd}
 .csparam vrst_value={vrst}
 .csparam rail_value={rail}
-.csparam window_start=20u
-.csparam window_end=30u
+* released after sixteen slow decisions, about 16.5 us in; five periods are averaged
+.csparam window_start=18u
+.csparam window_end=23u
 .end

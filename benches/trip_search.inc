@@ -28,7 +28,8 @@ let stopped = 0
 let moved_low = 0
 let moved_high = 0
 while step lt 40 and phase lt 4 and stopped eq 0
-  let tstop = (settle_cycles + 2) * period
+  * the transient ends a tenth of a period after the second sample
+  let tstop = (settle_cycles + 1.6) * period
   let sample_one = (settle_cycles + 0.5) * period
   let sample_two = (settle_cycles + 1.5) * period
   let start = level + 0.02
