@@ -54,7 +54,8 @@ let low = -0.02
 let high = 0.02
 let stopped = 0
 let probe_count = 0
-while probe_count lt 11
+* nine halvings of the 40 mV span leave 0.08 mV
+while probe_count lt 9
   let level = (low + high) / 2
   alterparam first = $&level
   alterparam second = $&level

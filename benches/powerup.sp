@@ -19,28 +19,28 @@ let drive_level = 1
 
 * vdd, vrst, rail
 let vdd_starts[0] = 0.2u
-let vrst_starts[0] = 0.9u
-let vmon_starts[0] = 1.6u
+let vrst_starts[0] = 0.7u
+let vmon_starts[0] = 1.2u
 
 * vdd, rail, vrst
 let vdd_starts[1] = 0.2u
-let vmon_starts[1] = 0.9u
-let vrst_starts[1] = 1.6u
+let vmon_starts[1] = 0.7u
+let vrst_starts[1] = 1.2u
 
 * rail, vdd, vrst
 let vmon_starts[2] = 0.2u
-let vdd_starts[2] = 0.9u
-let vrst_starts[2] = 1.6u
+let vdd_starts[2] = 0.7u
+let vrst_starts[2] = 1.2u
 
 * rail, vrst, vdd
 let vmon_starts[3] = 0.2u
-let vrst_starts[3] = 0.9u
-let vdd_starts[3] = 1.6u
+let vrst_starts[3] = 0.7u
+let vdd_starts[3] = 1.2u
 
 * vrst, vdd, rail
 let vrst_starts[4] = 0.2u
-let vdd_starts[4] = 0.9u
-let vmon_starts[4] = 1.6u
+let vdd_starts[4] = 0.7u
+let vmon_starts[4] = 1.2u
 .endc
 .include powerup.inc
 .end

@@ -6,9 +6,13 @@ vmon vmon 0 pwl(0 {start} {t_step} {start} {t_step + 10n} {level})
 vrst vrst 0 {vrst}
 vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
 
-* square ripple about the corner's supply; the search runs without it
-.param ripple=0 ripple_period=1
-vdd vdd 0 pulse({vdd - ripple} {vdd + ripple} 0 1n 1n {ripple_period/2 - 1n} {ripple_period})
+* square ripple about the corner's supply from ripple_start on; the search runs without it. A
+* step down by the ripple's amplitude and a square of twice it, both starting at ripple_start, add
+* up to the square about the corner's supply, with nothing before
+.param ripple=0 ripple_period=1 ripple_start=0
+vdd_dc vdd_step 0 {vdd}
+vripple_step vdd_square vdd_step pulse(0 {-ripple} {ripple_start} 1n 1n 1 2)
+vripple_square vdd vdd_square pulse(0 {2 * ripple} {ripple_start} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 
 .control
 set num_threads=1
@@ -29,6 +33,7 @@ alterparam level = $&rail
 alterparam start = $&rail
 alterparam ripple = 0.05
 alterparam ripple_period = 20n
+alterparam ripple_start = 2u
 alterparam period = $&clock_period
 reset
 * steps capped at a 50th of the clock period, as in the trip search and every fast-mode window

@@ -944,9 +944,9 @@ device's load about 0.1 uA from vdd.
 Power-up in every supply order
 ------------------------------
 
-The power-up benches bring the supplies up in the orders below, each supply starting 0.7 us after
-the one before it, with ramps of 0.5 us (1 us in powerup_vrst and powerup_ramp, except the ramps
-named there) and ``por_n`` rising 0.5 us after vdd (2 us in the first case of powerup_vrst). ``reset_n`` must stay below a tenth of vrst from
+The power-up benches bring the supplies up in the orders below, each supply starting 0.5 us after
+the one before it, with ramps of 0.5 us (1 us in powerup_vrst, powerup_vrst_live and powerup_ramp,
+except the ramp named there) and ``por_n`` rising 0.5 us after vdd. ``reset_n`` must stay below a tenth of vrst from
 the moment vrst passes 1 V until fifteen clock periods after the latest of ``por_n`` rising, the
 rail passing its trip and vrst passing 1 V, and it must be released twenty periods after that point
 or twenty periods after vrst is up, whichever is later, with 0.2 us more for the release to show. Each case counts a miss for a pulse above a tenth of vrst in the window, for a
@@ -960,13 +960,15 @@ missing release and for a transient that stopped.
    * - powerup
      - vdd, vrst, rail; vdd, rail, vrst; rail, vdd, vrst; rail, vrst, vdd; vrst, vdd, rail
    * - powerup_vrst
-     - vrst rising over 1 us with vdd and the rail up, once before ``por_n`` rises (2 us after vdd)
-       and once from 1.8 us after ``por_n``, when the core would have released reset
+     - vrst rising over 1 us from 0.5 us, with vdd and the rail up, before ``por_n`` rises
+   * - powerup_vrst_live
+     - vrst rising over 1 us from 1.8 us after ``por_n``, when the core would have released reset
    * - powerup_ramp
      - vrst and the rail first, then vdd rising over 100 us, slow mode
 
-The benches were shortened in the working tree after commit 18e529d (ramps of 1 us and 1.5 us
-between supplies in powerup, a 5 us vrst ramp in powerup_vrst). With a 2 us vrst ramp, the case
+The benches were shortened after commit 18e529d (ramps of 1 us and 1.5 us between supplies in
+powerup, a 5 us vrst ramp in powerup_vrst, whose two cases are now the benches powerup_vrst and
+powerup_vrst_live, so that the planted detector fault needs only the first). With a 2 us vrst ramp, the case
 in which vrst rises after ``por_n`` missed its release check at tt (``runs/lead/sim_v14`` and
 ``sim_v15``): the check stood twenty periods after vrst passed 1 V, but the vrst detector holds the
 debounce block in reset until vrst passes its trip (1.71 V at tt), and sixteen decisions follow

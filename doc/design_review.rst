@@ -172,7 +172,7 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - A vrst detector holds the debounce block's reset until vrst passes two hv thresholds, above the
        level at which the tap switches conduct. Five more orders, a 100 us vdd ramp and vrst rising
        under a live core are run at every corner.
-     - powerup_order, powerup_vrst, powerup_ramp at every corner
+     - powerup_order, powerup_vrst, powerup_vrst_live, powerup_ramp at every corner
    * - L5
      - The sense pmos of the losing side conducted into its hold device through the whole evaluation
        phase, 3.1 uA at tt and 9.8 uA at fast with 2 mV at stiff inputs.
