@@ -297,10 +297,13 @@ collapse, power-up) cap their steps at a 50th of the period as well, 2 ns; they 
 them at a 200th of the period, 5 ns, and the slow-mode power-up case (the 100 us vdd ramp) at
 2.5 ns, since it stopped at 5 ns. The decision bench keeps ngspice's own step of 0.1 ns.
 
-A 50th of the period was tried on the benches of the whole monitor as well. The power bench then
-stopped on "timestep too small" at 3.1 us with a 20 ns cap (``runs/lead/prof/long_tt``, tt), and the
-fast-mode benches ran barely faster, because the step control already holds their steps near
-0.13 ns around every clock and ripple edge. That change was dropped.
+A 50th of the period was first tried on the benches of the whole monitor with ``chgtol=1e-16``.
+The power bench then stopped on "timestep too small" at 3.1 us with a 20 ns cap
+(``runs/lead/prof/long_tt``, tt), and the fast-mode benches ran barely faster, because the step
+control held their steps near 0.13 ns around every clock and ripple edge, so that change was
+dropped then. At ``1e-15`` the cap sets more of the steps (83 s against 101 s for the function
+window at 2 ns and 1 ns, table below), and the fast-mode windows take a 50th since commit 6ebd28d;
+the slow-mode windows keep a 200th.
 
 Charge tolerance and step caps of the whole monitor
 ---------------------------------------------------
@@ -308,7 +311,9 @@ Charge tolerance and step caps of the whole monitor
 Every simulation runs with ``chgtol=1e-15`` (``1e-16`` up to commit 18e529d), the setting counted
 over 300 trip runs without a stop (see "Transient stops inside a decision"), and every fast-mode
 transient caps its steps at a 50th of the period, 2 ns, as the trip search has done since commit
-b42dcc8. Up to commit 18e529d the windows of the whole monitor capped them at a 200th, 0.5 ns.
+b42dcc8. Up to commit 18e529d the windows of the whole monitor capped them at a 200th, 0.5 ns. The
+CI runs of commits 6ebd28d, a386539 and 9c71fb2 then ran at these settings, each with its 180 trip
+runs and every bench of the whole monitor at tt, slow and fast, and none of their 636 runs stopped.
 
 To bring the sign-off run under 45 minutes, the windows of the whole monitor were first run at
 ngspice's default ``chgtol`` (10 fC) with a 1 ns cap, keeping ``1e-15`` for the trip searches and
@@ -373,6 +378,9 @@ shown again only by its own run. Since the stops seen here, every measurement of
 checks that its transient reached its end, and counts a stopped one as a miss or prints no figure
 (known-answer cases ``function_stopped.sp``, ``collapse_stopped.sp``, ``response_stopped.sp`` and
 ``decision_stopped.sp``). The sign-off command also reports a stopped run as giving no value.
+Reading the response measurement for this showed that it printed the reset time of each phase
+that reset, so a phase whose reset never came would have left the worst to the other three; it
+now prints the four reset times only when all four phases finished and reset.
 
 Trip search steps
 -----------------
@@ -414,12 +422,11 @@ edge, while the SR latch left the metastable state in which the operating point 
 Bench run times
 ---------------
 
-The table gives the wall time of each run in the CI run of commit fba79d2 on the 8-core machine,
-from the start and end times of each run's files, with eight runs at a time. The spec group of
-``signoff run signoff/lawful_rail.toml`` took 87 minutes and 629 core-minutes, and the planted
-fault, whose powerup_vrst runs start only after the spec group, 14 minutes more (834 s). The whole
-``.ci/run`` took 101 minutes and ended in a failure, because one run stopped (see "Transient stops
-inside a decision").
+The table gives the wall time of each run in the CI run of commit 9c71fb2 (``.ci/run`` on a clean
+clone with an empty HOME, on the 8-core machine, eight runs at a time), from the times at which each
+run's deck and log were last written. The spec group of ``signoff run signoff/lawful_rail.toml``
+took 43.0 minutes (2578 s) and 317 core-minutes, of which the 180 trip runs took 107, the planted
+fault 77 s more, and the whole ``.ci/run`` 2688 s, 44.8 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -430,85 +437,148 @@ inside a decision").
      - fast (min)
      - Runs
    * - trip33, one sample (median)
-     - 1.2
-     - 0.8
-     - 0.8
+     - 0.82
+     - 0.57
+     - 0.55
      - 30 a corner
    * - trip18, one sample (median)
-     - 0.8
-     - 0.8
-     - 0.8
+     - 0.52
+     - 0.53
+     - 0.58
      - 30 a corner
-   * - decision
-     - 3.2
-     - 3.2
-     - 3.2
-     - 1 a corner
    * - ripple33
-     - 21.8
-     - 20.7
-     - 21.9
+     - 11.4
+     - 11.0
+     - 11.0
      - 1 a corner
    * - ripple18
-     - 22.2
-     - 21.1
-     - 22.2
-     - 1 a corner
-   * - response
-     - 14.7
-     - 14.1
-     - 16.0
+     - 11.2
+     - 10.8
+     - 11.1
      - 1 a corner
    * - function
-     - 25.5
-     - 26.7
-     - 25.4
+     - 11.5
+     - 11.4
+     - 11.1
      - 1 a corner
    * - collapse
-     - 24.8
-     - 23.4
-     - 23.9
+     - 10.1
+     - 10.1
+     - 9.9
+     - 1 a corner
+   * - powerup
+     - 6.7
+     - 6.1
+     - 6.6
+     - 1 a corner
+   * - response
+     - 6.3
+     - 6.2
+     - 6.3
+     - 1 a corner
+   * - powerup_ramp
+     - 6.8
+     - 6.2
+     - 6.9
      - 1 a corner
    * - power
-     - 15.8
+     - 6.5
      - 
      - 
      - 1
-   * - powerup
-     - 20.3
-     - 20.2
-     - 20.8
-     - 1 a corner
    * - powerup_vrst
-     - 13.3
-     - 13.3
-     - 13.9
+     - 1.3
+     - 1.3
+     - 1.2
      - 1 a corner
-   * - powerup_ramp
-     - 7.0
-     - 4.0
-     - 7.5
+   * - powerup_vrst_live
+     - 2.0
+     - 1.9
+     - 2.2
+     - 1 a corner
+   * - decision
+     - 1.9
+     - 1.8
+     - 1.9
      - 1 a corner
 
-The trip runs now take 159 core-minutes against about 250 in the CI run of commit b42dcc8, from the
-shorter search (see "Trip search steps"). The benches of the whole monitor became 20 to 60% slower
-with the comparator of the third stretch attempt (function 25 against 21 minutes a corner, collapse
-24 against 19, powerup 20 against 14, powerup_vrst 13.5 against 8.4), so the total stayed near 630
-core-minutes. The cause of that rise was not investigated. The last powerup run started 21 minutes
-before the end of the spec group and ran alone for its last 6 minutes. The sign-off command runs the
-sampled trip rows first and then the benches in its own order, so the order of the benches in the
-configuration does not shorten that tail.
+The sign-off runs of the issue, all on clean clones and all ending SIGNOFF OPEN for the monitor
+(only pending rows failing) and SIGNOFF PASS for the core, except the first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - ``.ci/run``
+     - Spec group
+     - Core-minutes
+     - Planted fault
+   * - fba79d2
+     - 101 min (failed: one stopped run)
+     - 87 min
+     - 629
+     - 834 s
+   * - 6ebd28d
+     - 47.5 min
+     - 42.9 min
+     - 318
+     - 245 s
+   * - a386539
+     - 46.5 min
+     - 42.0 min
+     - 315
+     - 235 s
+   * - 9c71fb2
+     - 44.8 min
+     - 43.0 min
+     - 317
+     - 77 s
+   * - f4c9c51
+     - 42.2 min
+     - 40.4 min
+     - 309
+     - 73 s
+
+What changed from fba79d2 on, with the reason each change keeps what the bench shows:
+
+- ``chgtol=1e-15`` in place of ``1e-16`` and the fast-mode windows of the whole monitor capped at
+  2 ns in place of 0.5 ns (6ebd28d; see "Charge tolerance and step caps of the whole monitor").
+- powerup: supplies 0.5 us apart with 0.5 us ramps, in place of 1.5 us apart with 1 us ramps, and
+  the release checked 0.2 us after its point in place of 0.5 us (6ebd28d, 9c71fb2). The order of
+  the supplies is what each case tests.
+- powerup_vrst: a 1 us vrst ramp in place of 5 us, and its two cases in two benches, so that the
+  planted detector fault runs only the shorter one (6923993, 9c71fb2).
+- response: the tap-delay probe steps at 0.6 us in place of 2.5 us, and each phase after 22
+  periods in place of 30 (6ebd28d). The monitor releases about 1.7 us after ``por_n``.
+- collapse: each step at 2.037 us in place of 2.337 us, still 37 ns after a clock edge (6ebd28d).
+- function: the fast-mode supplies up within 2.2 us in place of 5 us, every later event 2.8 us
+  earlier, and the slow-mode dip 2 us earlier (6ebd28d, a386539); the same eighteen checks.
+- ripple: the count window from 2.2 us in place of 3 us and the ripple switched on at 2 us in
+  place of 0 (6ebd28d, 9c71fb2); the 200 cycles of the window are as before.
+- power: five slow periods from 18 us in place of ten from 20 us (a386539); 19.90 uW at tt in
+  both the CI run of 6ebd28d and that of 9c71fb2.
+- decision: the clock rests 0.95 us in place of 1.75 us and the threshold search halves its span
+  nine times in place of eleven (6923993, 9c71fb2); the monitor configuration's decision_time at
+  tt was 2.607 ns before both (CI run of 6ebd28d) and 2.611 ns after (9c71fb2).
+- trip search: a slow-mode bracket end is tried only when it never moved, and each transient ends
+  a tenth of a period after its second sample in place of half a period (6923993, a386539); the
+  trips of the CI runs of 6ebd28d, a386539 and 9c71fb2 are the same.
+
+The same decks ran about 5 to 10% slower in some runs than in others (ripple33 at tt 10.4 minutes in
+the CI run of 6ebd28d and 11.4 in that of 9c71fb2, with the same deck), so a run near the bar can
+land on either side of it. The sign-off command runs the sampled trip rows first and then the
+benches in the order of the rows, the locked ones first; in the run of 9c71fb2 the powerup_ramp runs
+(6.2 to 6.9 minutes) started last, 36 minutes in, and ran with most of the machine idle for their
+last five minutes. Commit f4c9c51 orders the project's own rows so that powerup_ramp starts right
+after collapse; its CI run, with the same figures, took 42.2 minutes (2529 s), the spec group
+40.4 minutes and 309 core-minutes.
 
 Two measurements show where the time goes in the benches of the whole monitor. Of the matrix load,
-which is 80% of a transient's time, the debounce block's standard cells take about three quarters:
-without them a 2 us window of the ripple bench took 23 s against 102 s, with 1622 against 2545
-equations, while the rhigh units replaced by ideal resistors changed nothing (98.5 s). And
-``chgtol=1e-16`` doubles the time points (287 s against 144 s for 5 us of the ripple window, 37409
-against 18104 points). The steps average 0.13 ns, set by the truncation error around every clock
-and ripple edge rather than by the step cap. The 45-minute aim is missed by about a factor of two.
-The levers left are ``chgtol=1e-15`` (about 1.5 times faster on the ripple window, see "Transient
-stops inside a decision"), once the benches of the whole monitor have been counted without a stop
-at that setting, and shorter scenarios in the function, collapse and power-up benches.
+which is 80 to 85% of a transient's time, the debounce block's standard cells take about three
+quarters: without them a 2 us window of the ripple bench took 23 s against 102 s, with 1622 against
+2545 equations, while the rhigh units replaced by ideal resistors changed nothing (98.5 s). The
+charge tolerance sets the number of time points (see "Charge tolerance and step caps of the whole
+monitor").
 
 Block benches and the crossings of the ranges
 ---------------------------------------------
@@ -976,7 +1046,8 @@ that. With the 5 us ramp the check had fallen 0.5 us after vrst was fully up, we
 The check now also waits twenty periods after vrst is up, which is the rule stated above.
 
 In the CI run of commit b42dcc8 every case passed at tt, slow and fast, on the extracted core: 0
-misses in each of the three benches at each corner. In earlier ``signoff sim`` runs of the five orders (tt
+misses in each of the three benches at each corner. So they did, shortened, in the CI runs of
+commits 6ebd28d, a386539 and 9c71fb2 (the last with powerup_vrst_live as a bench of its own). In earlier ``signoff sim`` runs of the five orders (tt
 with the schematic core and 10 us vrst ramps, slow with the extracted core), the highest ``reset_n``
 inside a window stayed at least 0.09 V below a tenth of vrst. The measurement has known-answer cases
 on an ideal monitor (``powerup_known.sp``, ``powerup_early.sp``, ``powerup_held.sp``).

@@ -162,8 +162,8 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
        the two configurations run at once. The windows of the whole monitor were then shortened and
        cap their fast-mode steps at 2 ns, the decision bench's clock rests 0.95 us in place of 1.75 us,
        and the charge tolerance is ``1e-15`` (design notes, "Charge tolerance and step caps of the
-       whole monitor").
-     - CI wall time (design notes, bench times)
+       whole monitor"). The CI runs of commits 9c71fb2 and f4c9c51 took 44.8 and 42.2 minutes.
+     - CI wall time (design notes, bench run times)
    * - L4
      - Only one power-up order was run. With vdd and the rail up before vrst, the comparator read two
        floating nodes and the debounce block counted its decisions, so reset was released about
@@ -198,3 +198,21 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - The slow-mode power-up case caps its steps at 2.5 ns in place of 5 ns, and a stopped
        power-up case is measured no further and counts as a miss.
      - powerup_ramp at every corner; ``powerup_stopped.sp`` of the measurement tests
+   * - L8
+     - The function, collapse, response and decision measurements did not check that a transient
+       reached its end: a stopped window could read as no miss, and the response bench printed the
+       reset time only of the phases that reset, so a phase whose reset never came left the worst
+       to the other three.
+     - serious
+     - Each measures a window only when its transient finished; a stopped one counts as a miss
+       (function, collapse) or leaves the figure unprinted (response, decision), and the response
+       bench prints the four reset times only when all four phases reset.
+     - ``function_stopped.sp``, ``collapse_stopped.sp``, ``response_stopped.sp``,
+       ``decision_stopped.sp`` of the measurement tests; every row of those benches
+   * - L9
+     - Shortened, the vrst ramp of the live-core case exposed a power-up release check that waited
+       only twenty periods after vrst passed 1 V, while the vrst detector holds the debounce block
+       in reset until vrst passes its trip (1.71 V at tt).
+     - minor
+     - The release is checked twenty periods after vrst is fully up as well, whichever is later.
+     - powerup_vrst_live, powerup_order and powerup_ramp at every corner

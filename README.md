@@ -48,10 +48,9 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit fba79d2 (`.ci/run`, which runs
-`signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`), except the
-100 us vdd ramp row, whose run at slow stopped there and which comes from `signoff sim
-signoff/lawful_rail.toml powerup_ramp --corner tt,slow,fast` after its step cap was halved. Every bench simulates bod_core
+Every figure below is from the CI run on a clean clone of commit f4c9c51 (`.ci/run` with an empty
+HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`).
+Every bench simulates bod_core
 extracted from its layout (capacitance only) and the rest of the monitor as schematic with wire
 estimates, the logic as transistors. The trip rows give the mean minus and plus three standard
 deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
@@ -60,43 +59,45 @@ passives).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| trip error, 3.3 V range, fast mode (mV) | within ±75 | −26.5 / +21.7 | −26.9 / +18.4 | −28.4 / +29.4 | met |
-| trip error, 3.3 V range, slow mode (mV) | within ±75 | −26.5 / +21.3 | −26.1 / +18.5 | −26.3 / +27.9 | met |
-| trip error, 1.8 V range, fast mode (mV) | within ±45 | −16.2 / +10.9 | −16.3 / +9.3 | −17.6 / +15.9 | met |
-| trip error, 1.8 V range, slow mode (mV) | within ±45 | −15.9 / +11.7 | −15.4 / +10.0 | −16.2 / +15.4 | met |
+| trip error, 3.3 V range, fast mode (mV) | within ±75 | −26.6 / +21.8 | −26.9 / +18.4 | −28.3 / +29.3 | met |
+| trip error, 3.3 V range, slow mode (mV) | within ±75 | −26.6 / +21.3 | −26.2 / +18.6 | −26.3 / +27.8 | met |
+| trip error, 1.8 V range, fast mode (mV) | within ±45 | −16.3 / +10.9 | −16.3 / +9.3 | −17.6 / +15.9 | met |
+| trip error, 1.8 V range, slow mode (mV) | within ±45 | −15.9 / +11.7 | −15.3 / +9.9 | −16.2 / +15.3 | met |
 | stretch: trip error, 3.3 V range, both modes (mV) | within ±40 | as above | as above | as above | met (stretch row, gates nothing) |
-| decision time, 2 mV overdrive (ns), core configuration | under 5 | 2.605 | 3.657 | 2.181 | met |
+| decision time, 2 mV overdrive (ns), core configuration | under 5 | 2.609 | 3.666 | 2.182 | met |
 | false resets under core-supply ripple, 3.3 V range | 0 | 0 | 0 | 0 | met |
 | false resets under core-supply ripple, 1.8 V range | 0 | 0 | 0 | 0 | met |
-| reset time after a step through the trip (ns) | at most 400 | 255.95 | 256.37 | 256.03 | met |
+| reset time after a step through the trip (ns) | at most 400 | 255.95 | 256.38 | 256.02 | met |
 | response cases that waited a full clock period | at least 1 | 4 | 4 | 4 | met |
-| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 19.89 (vdd 5.87, rail 13.59, vrst 0.43) | | | met |
+| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 19.90 (vdd 5.88, rail 13.59, vrst 0.43) | | | met |
 | whole monitor function, missed expectations | 0 | 0 | 0 | 0 | met |
 | collapse cases without reset in 400 ns | 0 | 0 | 0 | 0 | met |
 | power-up, five supply orders, misses | 0 | 0 | 0 | 0 | met |
+| power-up, vrst rising before por_n, misses | 0 | 0 | 0 | 0 | met |
 | power-up, vrst rising under a live core, misses | 0 | 0 | 0 | 0 | met |
-| power-up, 100 us vdd ramp, misses (signoff sim, see above) | 0 | 0 | 0 | 0 | met |
+| power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
 | model against transistors, trip (mV) | within ±10 | | | | not built (pending) |
 | logic bench failures, flow violations and slack | 0, 0, ≥ 0 | | | | not built (pending) |
 
 The decision time is the worse of the two signs. The rows from function on, and the trip, ripple
-and response rows, simulate the whole monitor with the core extracted. The core's own configuration
-also passes DRC (no violation) and LVS (50 devices, 9 ports), with 334 fF of extracted
-wiring and an area of 13689 um². The planted faults (a crossed input-pair drain in the layout, and a
+and response rows, simulate the whole monitor with the core extracted. In the same run the core's
+own configuration passed DRC (no violation) and LVS, with an area of 13689 um²; the layout is the
+one whose LVS matched 50 devices and 9 ports, with 334 fF of extracted wiring, in the CI run of
+commit fba79d2. The planted faults (a crossed input-pair drain in the layout, and a
 vrst detector whose sense device sits on the wrong tap of its diode string) were caught by LVS and
 by the powerup_vrst row.
 
-That CI run ended SIGNOFF FAIL for the monitor's configuration, because of the stopped powerup_ramp
-run (every other failing row is pending), and SIGNOFF PASS for the core's. It took 101 minutes on 8
-cores, over the 45-minute aim (design notes, bench run times). The full CI has not been run again
-after the power-up bench was changed. Everything still open is listed in `signoff/pending`, which `make test`
+That CI run ended SIGNOFF OPEN for the monitor's configuration (every failing row is pending) and
+SIGNOFF PASS for the core's, and took 42.2 minutes on 8 cores (design notes, bench run times).
+Everything still open is listed in `signoff/pending`, which `make test`
 prints first: the model, the logic's benches and flow, the two faults that come with them, and the
 datasheet.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
 (`tests/cases/measure`) cover the trip search, the assertion count, and the power, response,
-collapse, function and decision measurements, and `tests/rules` covers the project's own measurement
+collapse, function, power-up and decision measurements (the trip search and the last five also
+with a transient that stops), and `tests/rules` covers the project's own measurement
 of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`), which runs on the core's GDS
 in CI.
 
