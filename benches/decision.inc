@@ -37,8 +37,9 @@ vinn inn_source 0 pwl(0 {0.6 - first / 2} 400n {0.6 - first / 2} 410n {0.6 - sec
 xnetwork_p inp_source inp 0 tap_network
 xnetwork_n inn_source inn 0 tap_network
 
-* two cycles latch the first input, then the clock rests while the second settles: 0.8 us after
-* a 12 mV step the difference lies within 4 uV of its value 1.6 us after it, at tt and slow
+* two cycles latch the first input, then the clock rests while the second settles: 0.6 us after
+* a 12 mV step the difference lay within 1.8 uV (tt) and 3.1 uV (slow) of its value 1.6 us after
+* it, and the clock edge comes 0.8 us after the step
 vclk clk_source 0 pwl(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0 200n 0 200.5n {vdd} 250n {vdd} 250.5n 0 1.2u 0 1.2005u {vdd} 1.25u {vdd} 1.2505u 0)
 rclk clk_source clk 100
 
@@ -55,13 +56,13 @@ let high = 0.02
 let stopped = 0
 let probe_count = 0
 * nine halvings of the 40 mV span leave 0.08 mV
-while probe_count lt 9
+while probe_count lt 9 and stopped eq 0
   let level = (low + high) / 2
   alterparam first = $&level
   alterparam second = $&level
   reset
   tran 0.1n 1.3u
-  * a transient that stopped counts, and no figure of the bench is printed
+  * a transient that stopped ends the search, and no figure of the bench is printed
   let finished = time[length(time) - 1] ge 1.3u * 0.9999
   set finished_text = "$&finished"
   set decision_text = "0"
@@ -92,7 +93,7 @@ let signs = vector(2)
 let signs[0] = 1
 let signs[1] = -1
 let sign_index = 0
-while sign_index lt 2
+while sign_index lt 2 and stopped eq 0
   let sign = signs[sign_index]
   let opposite = threshold - sign * 0.01
   let target = threshold + sign * 0.002

@@ -16,8 +16,9 @@ save v(xmonitor.below) v(reset_n) v(xmonitor.vtap) v(xmonitor.vrefc)
 .control
 let rail_high = trip_fast + 0.05
 let rail_low = trip_fast - 0.05
-* the monitor releases about 1.7 us after por_n, 16 decisions; each case steps the rail after
-* 22 periods, and the probe's tap has settled well within its first 0.6 us
+* the monitor releases sixteen decisions after por_n, about 1.7 us in; each case steps the rail
+* after 22 periods. The probe's rail sits at its high level from the operating point on, and it
+* steps after six clock periods
 let edge_time = 22 * fast_period + 0.25n
 let probe_step = 0.6u
 let probe_stop = probe_step + 1u
@@ -70,9 +71,6 @@ while case_index lt 4
   let released_time = step_time - 20n
   let decided_time = edge_time + fast_period / 2
   alterparam t_step = $&step_time
-  let released = 0
-  let decided = 1000
-  let reset_time = 0
   reset
   * steps capped at a 50th of the clock period, as in the trip search
   tran 0.5n $&stop_time 0 2n

@@ -564,9 +564,9 @@ What changed from fba79d2 on, with the reason each change keeps what the bench s
   a tenth of a period after its second sample in place of half a period (6923993, a386539); the
   trips of the CI runs of 6ebd28d, a386539 and 9c71fb2 are the same.
 
-The same decks ran about 5 to 10% slower in some runs than in others (ripple33 at tt 10.4 minutes in
-the CI run of 6ebd28d and 11.4 in that of 9c71fb2, with the same deck), so a run near the bar can
-land on either side of it. The sign-off command runs the sampled trip rows first and then the
+The same decks ran about 5 to 10% slower in some runs than in others (collapse at tt 9.1 minutes in
+the CI run of 6ebd28d and 10.1 in that of 9c71fb2; its deck did not change between them), so a run
+near the bar can land on either side of it. The sign-off command runs the sampled trip rows first and then the
 benches in the order of the rows, the locked ones first; in the run of 9c71fb2 the powerup_ramp runs
 (6.2 to 6.9 minutes) started last, 36 minutes in, and ran with most of the machine idle for their
 last five minutes. Commit f4c9c51 orders the project's own rows so that powerup_ramp starts right
@@ -1038,7 +1038,8 @@ missing release and for a transient that stopped.
 
 The benches were shortened after commit 18e529d (ramps of 1 us and 1.5 us between supplies in
 powerup, a 5 us vrst ramp in powerup_vrst, whose two cases are now the benches powerup_vrst and
-powerup_vrst_live, so that the planted detector fault needs only the first). With a 2 us vrst ramp, the case
+powerup_vrst_live, so that the planted detector fault needs only the first; both take their case
+from ``powerup_vrst.inc`` and differ only in when vrst starts). With a 2 us vrst ramp, the case
 in which vrst rises after ``por_n`` missed its release check at tt (``runs/lead/sim_v14`` and
 ``sim_v15``): the check stood twenty periods after vrst passed 1 V, but the vrst detector holds the
 debounce block in reset until vrst passes its trip (1.71 V at tt), and sixteen decisions follow
