@@ -90,8 +90,8 @@ by the powerup_vrst row.
 That CI run ended SIGNOFF OPEN for the monitor's configuration (every failing row is pending) and
 SIGNOFF PASS for the core's, and took 42.2 minutes on 8 cores (design notes, bench run times).
 Everything still open is listed in `signoff/pending`, which `make test`
-prints first: the model, the logic's benches and flow, the two faults that come with them, and the
-datasheet.
+prints first: the model, the logic's benches and flow, the two faults that come with them, the
+comparator's noise estimate and the datasheet.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
