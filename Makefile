@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all logic demo test measure-tests signoff clean blocks crossings rules-tests rules pending
+.PHONY: all logic demo test measure-tests model-tests flow-tests signoff clean blocks crossings rules-tests rules pending
 
 all: logic layout
 
@@ -25,6 +25,13 @@ demo: all
 
 measure-tests: all
 	tclsh tests/run_measure.tcl
+
+model-tests:
+	tclsh tests/test_model_figures.tcl
+	tclsh tests/cases/model/run_model_tests.tcl
+
+flow-tests:
+	tclsh tests/flow/test_report.tcl
 
 # both configurations at once, since the core's DRC and LVS run on one thread
 signoff: all
@@ -48,7 +55,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending measure-tests rules-tests rules signoff
+test: pending measure-tests model-tests flow-tests rules-tests rules signoff
 
 # block benches, outside CI; each writes its record, failures too
 BLOCK_CONFIG := benches/blocks.toml
@@ -99,3 +106,45 @@ build/layout/bod_core.gds: layout/bod_core.tcl
 
 layout-plot: build/layout/bod_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/bod_core.gds doc/bod_core_layout.png
+
+# real-number model records, outside CI; each writes its record, failures too. The parameters are
+# those that the model bench measures at tt.
+MODEL_ARGS ?= build/model/params_tt.args
+MODEL_RECORDS ?= build/records
+MODEL_IMAGES ?= build/model_records
+
+build/model/params_tt.args:
+	mkdir -p build/model
+	signoff sim signoff/lawful_rail.toml model --corner tt --out build/signoff/model.tt
+	cp build/signoff/model.tt/spec/model/tt/params.args $@
+
+define model_record
+	@mkdir -p $(MODEL_RECORDS) $(MODEL_IMAGES)
+	@status=0; record=$(MODEL_RECORDS)/model_$(1).txt; image=$(MODEL_IMAGES)/$(1).vvp; \
+	{ echo "iverilog -g2012 -o $$image tb/bod_model_$(1).sv model/bod_monitor_model.sv rtl/bod_debounce.sv"; \
+	  echo "vvp -n $$image \$$(cat $(MODEL_ARGS))"; date -u; \
+	  echo "sources as simulated (cksum):"; \
+	  cksum tb/bod_model_$(1).sv model/bod_monitor_model.sv rtl/bod_debounce.sv; \
+	  echo "model parameters ($(MODEL_ARGS)):"; } > $$record 2>&1; \
+	cat $(MODEL_ARGS) >> $$record 2>&1 || status=$$?; \
+	if [ $$status -eq 0 ]; then \
+	    iverilog -g2012 -o $$image tb/bod_model_$(1).sv model/bod_monitor_model.sv rtl/bod_debounce.sv \
+	        >> $$record 2>&1 || status=$$?; \
+	fi; \
+	if [ $$status -eq 0 ]; then \
+	    vvp -n $$image $$(cat $(MODEL_ARGS)) >> $$record 2>&1 || status=$$?; \
+	fi; \
+	date -u >> $$record; echo "exit status $$status" >> $$record; \
+	cat $$record; exit $$status
+endef
+
+.PHONY: model-ramp model-phases model-ripple
+
+model-ramp: $(MODEL_ARGS)
+	$(call model_record,ramp)
+
+model-phases: $(MODEL_ARGS)
+	$(call model_record,phases)
+
+model-ripple: $(MODEL_ARGS)
+	$(call model_record,ripple)

@@ -1,0 +1,50 @@
+* divider with the core as its load, ratios and tap lag in both ranges
+.param range18=0 nominal=2.90
+.param ramp_start=1u
+xdivider vmon range18 vref_in vtap vrefc vrst 0 bod_divider
+xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
+xnext below_next below vdd 0 sg13g2_inv_1
+xbrownout brownout vdd 0 sg13g2_tielo
+cload reset_n 0 1p
+vdd vdd 0 {vdd}
+vrst vrst 0 {vrst}
+vref vref 0 0.6
+rref vref vref_in 1k
+vclk clk 0 0
+rrange_up vmon range18 {range18 ? 1k : 1g}
+rrange_down range18 0 {range18 ? 1g : 1k}
+vmon vmon 0 pwl(0 {nominal + 0.05} {ramp_start} {nominal + 0.05} {ramp_start + 100n} {nominal - 0.05})
+
+.control
+set num_threads=1
+save v(vmon) v(vtap) v(vrefc)
+foreach range 0 1
+  if $range eq 0
+    alterparam nominal = 2.90
+  else
+    alterparam nominal = 1.62
+  end
+  alterparam range18 = $range
+  reset
+  tran 1n 4u 0 2n
+  meas tran tap_high find v(vtap) at=0.99u
+  meas tran rail_high find v(vmon) at=0.99u
+  meas tran reference find v(vrefc) at=0.99u
+  meas tran tap_low find v(vtap) at=4u
+  meas tran rail_low find v(vmon) at=4u
+  let ratio = (tap_high / rail_high + tap_low / rail_low) / 2
+  let reference_error_mv = (reference - 0.6) * 1000
+  let tap_middle = (tap_high + tap_low) / 2
+  meas tran tap_cross when v(vtap)=$&tap_middle fall=1 from=1u
+  let tap_lag_ns = (tap_cross - 1.05u) * 1e9
+  if $range eq 0
+    echo "ratio33 = $&ratio"
+    echo "tap_lag33_ns = $&tap_lag_ns"
+  else
+    echo "ratio18 = $&ratio"
+    echo "tap_lag18_ns = $&tap_lag_ns"
+  end
+  echo "reference_error_mv = $&reference_error_mv"
+  destroy all
+end
+.endc

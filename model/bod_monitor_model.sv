@@ -1,0 +1,140 @@
+`timescale 1ns / 1ps
+
+module bod_monitor_model (
+  input  real  vmon,
+  input  logic range18,
+  input  real  vref,
+  input  logic clk,
+  input  logic por_n,
+  output logic reset_n,
+  input  real  vdd,
+  input  real  vss,
+  input  real  vrst
+);
+
+  // vrst detector trip
+  // Four equal diodes halve vrst onto the sense gate, so the detector trips at two hv thresholds.
+  // 1.71 V is its typical trip from the DC sweep in the design notes, section "Decisions counted
+  // while vrst was absent" (2.26 V at slow, 1.19 V at fast), all below the 3.0 V floor of vrst.
+  localparam real VrstTrip = 1.71;
+
+  real ratio33;
+  real ratio18;
+  real offset_mv;
+  real decision_ns;
+  real tap_tau_ns;
+  real shifter_ns;
+  real vdd_trip_v;
+  logic ready = 1'b0;
+
+  real tap;
+  real tap_target;
+  real tap_time;
+
+  logic below;
+  logic brownout;
+  logic por_gated;
+  logic vrst_ok;
+  logic vdd_ok;
+  logic shifted;
+
+  // parameters
+  function automatic bit is_number(string text);
+    int i = 0;
+    int digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      digits = 0;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic real plusarg_real(string name);
+    string text;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text))
+      $fatal(1, "bod_monitor_model: parameter +%s is missing", name);
+    else if (!is_number(text))
+      $fatal(1, "bod_monitor_model: parameter +%s is '%s', not a number", name, text);
+    void'($sscanf(text, "%f", value));
+    return value;
+  endfunction
+
+  // the tap's first-order lag, exact between events; a zero time constant follows the rail at once
+  function automatic real tap_at(real now);
+    if (tap_tau_ns == 0.0) return tap_target;
+    return tap_target + (tap - tap_target) * $exp(-(now - tap_time) / tap_tau_ns);
+  endfunction
+
+  function automatic real tap_goal();
+    return (range18 ? ratio18 : ratio33) * (vmon - vss);
+  endfunction
+
+  initial begin
+    ratio33     = plusarg_real("bod_ratio33");
+    ratio18     = plusarg_real("bod_ratio18");
+    offset_mv   = plusarg_real("bod_offset_mv");
+    decision_ns = plusarg_real("bod_decision_ns");
+    tap_tau_ns  = plusarg_real("bod_tap_tau_ns");
+    shifter_ns  = plusarg_real("bod_shifter_ns");
+    vdd_trip_v  = plusarg_real("bod_vdd_trip_v");
+    if (tap_tau_ns < 0.0 || decision_ns < 0.0 || shifter_ns < 0.0)
+      $fatal(1, "bod_monitor_model: +bod_tap_tau_ns, +bod_decision_ns and +bod_shifter_ns must not be negative");
+
+    // No delay stands between reading vmon here and waiting on it below, so a change made at
+    // time 0 by another process is seen either way.
+    tap_target = tap_goal();
+    tap        = tap_target;
+    tap_time   = $realtime;
+    ready      = 1'b1;
+    forever begin
+      @(vmon or vss or range18 or clk);
+      tap        = tap_at($realtime);
+      tap_time   = $realtime;
+      tap_target = tap_goal();
+    end
+  end
+
+  // comparator and SR latch
+  always @(posedge clk)
+    if (ready) below <= #(decision_ns) (tap_at($realtime) < vref - vss + offset_mv * 1.0e-3);
+
+  // debounce
+  assign vrst_ok   = vrst - vss >= VrstTrip;
+  assign por_gated = por_n && vrst_ok;
+
+  bod_debounce debounce (
+    .clk     (clk),
+    .por_n   (por_gated),
+    .below   (below),
+    .brownout(brownout)
+  );
+
+  // level shifter and its vdd detector
+  always @(brownout or ready)
+    if (ready) shifted <= #(shifter_ns) !brownout;
+
+  // The shifter runs from vrst, so reset_n is taken as low whenever vrst is below the detector's trip.
+  assign vdd_ok  = vdd - vss >= vdd_trip_v;
+  assign reset_n = vdd_ok && vrst_ok && shifted;
+
+endmodule
