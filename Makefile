@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all logic demo test measure-tests model-tests flow-tests signoff clean blocks crossings rules-tests rules pending
+.PHONY: all logic demo test measure-tests model-tests flow-tests plots-tests signoff clean blocks crossings rules-tests rules pending
 
 all: logic layout
 
@@ -33,6 +33,9 @@ model-tests:
 flow-tests:
 	tclsh tests/flow/test_report.tcl
 
+plots-tests:
+	tclsh doc/plots/test_plots.tcl build/plot_tests
+
 # both configurations at once, since the core's DRC and LVS run on one thread
 signoff: all
 	@mkdir -p build/logs
@@ -55,7 +58,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending measure-tests model-tests flow-tests rules-tests rules signoff
+test: pending measure-tests model-tests flow-tests plots-tests rules-tests rules signoff
 
 # block benches, outside CI; each writes its record, failures too
 BLOCK_CONFIG := benches/blocks.toml
@@ -148,3 +151,51 @@ model-phases: $(MODEL_ARGS)
 
 model-ripple: $(MODEL_ARGS)
 	$(call model_record,ripple)
+
+.PHONY: noise curves response-record power-record decision-record plots
+
+# benches at tt whose figure lines go into a record, failures too
+CURVE_CONFIG := benches/curves.toml
+RECORD_CORES ?= 2
+
+define figure_record
+	@mkdir -p build/records
+	@status=0; \
+	{ echo "signoff sim $(1) $(2) --corner tt -j $(RECORD_CORES)"; date -u; \
+	  echo "circuits as simulated (cksum):"; cksum circuits/*.spice; } > $(4); \
+	signoff sim $(1) $(2) --corner tt -j $(RECORD_CORES) --out build/signoff/records.$(3) \
+	    >> $(4) 2>&1 || status=$$?; \
+	for bench in $(2); do \
+	    echo "figures of $$bench:"; \
+	    grep -E '^[a-z_0-9]+ = [^ ]+$$' build/signoff/records.$(3)/spec/$$bench/tt/run.log \
+	        || { echo "no figures"; status=1; }; \
+	done >> $(4); \
+	date -u >> $(4); echo "exit status $$status" >> $(4); \
+	cat $(4); exit $$status
+endef
+
+# the comparator's noise estimate and the divider's noise check
+noise:
+	$(call figure_record,$(BLOCK_CONFIG),noise_comparator noise_divider,noise,build/records/noise.txt)
+
+# the datasheet's curves
+response-record: all
+	$(call figure_record,$(CURVE_CONFIG),response_waves,response,build/records/response.txt)
+	cp build/signoff/records.response/spec/response_waves/tt/response_waves.txt build/records/response_waves.txt
+
+power-record: all
+	$(call figure_record,$(CURVE_CONFIG),power_curve33 power_curve18,power,build/records/power_curve.txt)
+
+decision-record: all
+	$(call figure_record,$(CURVE_CONFIG),decision_curve,decision,build/records/decision_curve.txt)
+
+curves: response-record power-record decision-record
+
+# PNGs from the records; the trip plot reads a sign-off run's values.csv
+TRIP_VALUES ?= build/signoff/lawful_rail/spec/values.csv
+
+plots:
+	tclsh doc/plots/response.tcl build/records/response.txt build/records/response_waves.txt doc/plots/response.png
+	tclsh doc/plots/power.tcl build/records/power_curve.txt doc/plots/power.png
+	tclsh doc/plots/decision.tcl build/records/decision_curve.txt doc/plots/decision.png
+	tclsh doc/plots/trip_spread.tcl $(TRIP_VALUES) doc/plots/trip_spread.png

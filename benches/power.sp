@@ -1,6 +1,8 @@
 power from the core supply, rail and reset domain, 3.3 V range, rail at 3.3 V, slow mode
-.param range18=0 period=1u rail=3.3
+.param range18=0 rail=3.3
 .include monitor.inc
+* after the include, whose fast-mode period it replaces
+.param period=1u
 
 vmon vmon 0 {rail}
 vdd vdd 0 {vdd}

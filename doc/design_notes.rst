@@ -1248,3 +1248,200 @@ The trip search went on bisecting after a transient that had stopped, and judged
 the last values of a cut-off waveform. It now ends at the first transient that stops short of its
 end and prints ``stopped_step`` in place of the trip figures, which has a known-answer case
 (``trip33_stopped.sp``).
+
+Real-number model
+-----------------
+
+``model/bod_monitor_model.sv`` models the whole monitor for chip simulation in Icarus. The tap is
+the selected ratio times the rail through a first-order lag, integrated exactly between events. At
+each rising clock edge the comparator decides whether the tap lies below vref plus the core's
+offset, and ``below`` takes that decision after the decision delay. The debounce is
+``rtl/bod_debounce.sv`` itself. reset_n follows brownout through the shifter delay, and is low
+while vdd is below the shifter's detector trip or vrst is below the vrst detector's trip. The vrst
+trip is fixed at 1.71 V, its typical value in "Decisions counted while vrst was absent", because
+every corner puts it far below the 3.0 V floor of vrst. The parameters are plusargs, and a missing
+or non-numeric one stops the simulation with its name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+     - Block simulation of the model bench
+   * - ``+bod_ratio33``, ``+bod_ratio18``
+     - tap over rail in each range
+     - divider with the core on its tap, rail 50 mV either side of the trip
+   * - ``+bod_offset_mv``
+     - vtap minus vrefc at which the decision turns
+     - the decision bench's threshold search
+   * - ``+bod_decision_ns``
+     - rising clk to a valid ``below``
+     - the worse sign of the decision bench at 2 mV overdrive
+   * - ``+bod_tap_tau_ns``
+     - time constant of the tap
+     - tap lag behind a 1 V/us ramp of the rail, 3.3 V range
+   * - ``+bod_shifter_ns``
+     - brownout rising to reset_n at half vrst
+     - bod_core with a 1 pF load on reset_n
+   * - ``+bod_vdd_trip_v``
+     - vdd below which reset_n is low
+     - bod_core with vdd falling at 20 mV/us
+
+The model bench (``benches/model.tcl``, run by the sign-off command at tt) makes these block
+simulations on the extracted core and the schematic divider, runs the trip search of
+``benches/trip_search.inc`` on the whole monitor with the decision read at the latch, runs the same
+search on the model in Icarus, and writes the parameters to ``params.args`` in its run folder,
+which ``make model-ramp``, ``model-phases`` and ``model-ripple`` read from
+``build/model/params_tt.args``. Both searches bisect 60 mV about the nominal trip eight times, so
+they land on one grid of 0.23 mV.
+
+In the run of ``signoff sim signoff/lawful_rail.toml model --corner tt`` on commit d500ed5 the model
+tripped 0.71 mV above the transistors in the 3.3 V range (2.8985 V against 2.8978 V) and 0.70 mV
+above them in the 1.8 V range (1.6178 V against 1.6171 V), with ratios of 0.206887 and 0.370675,
+an offset of -0.35 mV, a decision delay of 2.61 ns, a shifter delay of 2.96 ns (1.91 ns on
+release) and a vdd trip of 0.794 V. The bench took 5.9 minutes on one core, most of it in the two
+transistor searches.
+
+The tap leads the rail
+~~~~~~~~~~~~~~~~~~~~~~
+
+On the 1 V/us ramp the tap passed its middle 9.9 ns before the rail did in the 3.3 V range and
+9.5 ns before it in the 1.8 V range (tt), 14.3 and 12.7 ns at slow and 4.9 and 5.6 ns at fast
+(``signoff sim signoff/lawful_rail.toml divider --corner tt,slow,fast``), so with the core's
+clock held low the string's load compensation is slightly more than the tap needs. Why it is more
+was not looked into. After a 10 ns step of 100 mV the tap overshot by a third of its step and then
+settled within 0.2 mV in about 230 ns (one run of the same circuit at tt). A first-order
+lag can't lead, so the model bench takes a lag that is not positive as none, and the model's tap
+follows the rail at once. On a fast ramp the model therefore asserts later than the transistors by
+the lead times the slope, 1 mV at 0.1 V/us and 10 mV at 1 V/us, which is small beside the rail's
+fall during the two decisions that the debounce needs.
+
+Records of the model
+~~~~~~~~~~~~~~~~~~~~
+
+With the parameters of the run above (``make model-ramp model-phases model-ripple``, records in
+``build/records``, every case passed):
+
+- Ramp rate. In fast mode the rail stood 0.2 mV below the model's trip when brownout rose at
+  1 V/ms, 22.5 mV below it at 0.1 V/us and 225 mV below it at 1 V/us. In slow mode these are ten
+  times larger. The rail's fall during the response sets all of it.
+- Clock phase. Over 100 phases of a rail step through the trip, reset followed in 159 to 258 ns in
+  fast mode and in 1513 to 2503 ns in slow mode, in both ranges. The response bench's worst case on
+  the transistors was 255.95 ns at tt.
+- Supply ripple. 100,000 fast cycles with the rail 20 mV above the model's trip and a 50 MHz square
+  ripple of 100 mV on vdd gave no false reset in either range. The model's only dependence on vdd is
+  the detector trip, so this record checks the detector's margin and the debounce, not the
+  comparator. The comparator's own ripple rows run on the transistors.
+
+Logic testbenches
+-----------------
+
+``tb/bod_monitor_tb.sv`` drives the model with rail waveforms in both ranges and with the 100 ns and
+1 us clocks, and checks brownout and reset_n against the counts: assertion after exactly two
+decisions below, release after exactly sixteen above, a single dip and two single dips one decision
+apart without assertion, a dip at the fifteenth decision above that restarts the release count,
+por_n low at the start and during operation, the shifter delay, and reset held while vdd is below
+its trip or vrst is absent. A clock edge that never comes counts as a failed check.
+``tb/bod_reset_tb.sv`` drives ``bod_debounce`` with ``below`` unknown for the first three falling
+edges after por_n, beside the model with its clock starting high, and checks that brownout and
+reset_n are never unknown after por_n. ``benches/logic.tcl`` runs both and prints their failures as
+one figure. In the run of ``signoff sim`` on the logic bench the two made 2920 and 664 checks and
+none failed. The planted fault ``debounce_release_count.patch`` made 708 of them fail.
+
+In RTL simulation ``bod_debounce`` counts an unknown decision towards release, because the
+comparison ``brownout == below`` is then unknown and falls through to the count. The SR latch never
+holds an unknown level in silicon, and in a chip simulation the count can gain at most one before the
+first decision, so the logic is left as it is.
+
+Stock OpenROAD flow
+-------------------
+
+``flow/run_flow.tcl`` runs the stock flow (``make -f $FLOW_HOME/Makefile``, platform ihp-sg13g2)
+on ``bod_debounce`` with ``flow/bod_debounce.mk`` and ``flow/bod_debounce.sdc``, in the sign-off
+run's folder, and reads the routed design's reports. It prints the routing DRC, antenna and final
+report violation counts as one figure, and the setup and hold slack of the slow and the fast corner,
+each with a 5% derate (``set_timing_derate -early 0.95 -late 1.05``), and the worse of the two.
+The corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the only ones it
+has, so their temperatures are the reverse of the transistor corners. The final report takes one
+parasitic extraction for both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Reason
+   * - clk
+     - 100 ns, uncertainty 0.2 ns setup and 0.05 ns hold
+     - fast mode
+   * - below
+     - input delay 0 to 5 ns after the rising edge at the clk pin
+     - the comparator and latch are clocked from the pin with no tree and decide within 5 ns, and
+       the registers sample on the falling edge
+   * - por_n
+     - asynchronous, 10 ns maximum delay, no hold check
+     - any mix of registers leaving reset gives a count of 0 or 1 with brownout high, so a late
+       release delays reset's release by one decision at most
+   * - brownout
+     - 5 ns maximum delay from the falling edge, 10 fF
+     - half of the 10 ns that the response budget gives the logic and the level shifter
+
+In the run of ``signoff sim`` on the flow bench (about 54 s on two cores) the routed block had no
+violation, the worst setup slack was 3.868 ns (slow, the brownout output bound) and the worst hold
+slack 0.149 ns (fast, count[0] to itself).
+
+The transistor benches simulate the netlist that ``flow/synth.tcl`` writes with Yosys, which
+``make all`` builds before any bench starts and which needs no placement. The stock flow maps the
+same RTL with its own script to 29 cells in place of 24, and its routed netlist adds three port
+buffers, a clock tree of three ``sg13g2_buf_4`` with a clock inverter for each register, and fill.
+A temporal induction in Yosys (``sat -tempinduct`` on a miter of each pair) showed the flow's
+synthesized and routed netlists equivalent cycle by cycle to the simulated one, so the benches check
+the function of the routed logic, and the delays of its clock tree and buffers are left to the
+flow's timing. That check is not part of CI.
+
+Divider ratio rows and the tap fault
+------------------------------------
+
+The divider bench (``benches/divider_ratio.sp``, the model bench's divider simulation) runs at
+every corner and holds the two ratios within 0.0005 of 24/116 and 0.0009 of 43/116, which is 7 mV
+and 4 mV of trip. In ``signoff sim signoff/lawful_rail.toml divider --corner tt,slow,fast`` the
+ratios were 0.20688 to 0.20689 and 0.37067 to 0.37068. The planted fault
+``divider_tap_one_low.patch`` puts the 3.3 V tap at unit 23 of the string generator, which gave a
+ratio of 0.198266 at tt, and the row failed.
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's
+noise is an estimate from ``.noise`` (``benches/noise_comparator.sp``, ``make noise``). With clk
+high and the inputs balanced, equal noiseless currents into fp and fn hold both nodes at each level
+of the evaluation from 1.1 V to 0.3 V, standing in for the discharge of their capacitance. A
+noiseless 10 ohm across the two nodes turns the output into the differential current, which gives
+the noise current and the pair's gm at each level, and an AC run without it gives the pair's
+regeneration conductance and capacitance. The levels are weighted by the time course of a balanced
+discharge through the 3.3 V tap networks and by the regeneration that follows. The deck sets
+``.options sparse``, because ngspice refuses ``.noise`` under KLU.
+
+The estimate is 394 uV rms at the comparator's input at tt. The input pair acts only while the
+nodes fall, about 0.8 ns of the 2.6 ns decision, so the density of 5.72 nV/√Hz at the nodes' middle
+level taken over a quarter of the inverse decision time (56 uV) would understate it. The time course
+with stiff inputs gives 556 uV, a bound. The divider adds 160 uV (3.3 V range) and 146 uV (1.8 V
+range) up to 96 MHz, which is nearly frozen over a decision. At the rail the sum is 2.06 mV rms in
+the 3.3 V range and 1.13 mV rms in the 1.8 V range, which widens a 3 sigma trip spread of 24 mV to
+24.8 mV and one of 13 mV to 13.4 mV (25.4 and 13.8 mV with the bound).
+
+The rhigh string makes noise. At 100 kHz with the rail at its trip, the tap's density was
+47.01 nV/√Hz against 46.89 nV/√Hz for 4kT times its Thevenin resistance of 132.6 kohm (3.3 V
+range), and 55.76 against 55.71 nV/√Hz for 187.3 kohm (1.8 V range). The hv tap switch, fully on,
+reads positive thermal noise (1.0067 times 4kT/R), so the kit's negative noise of some fully on
+switches does not arise here. The noise arithmetic in the deck has no known-answer test on a
+stand-in.
+
+Power bench ran in fast mode
+----------------------------
+
+``benches/power.sp`` set ``period=1u`` ahead of ``monitor.inc``, whose own ``.param period=100n``
+came later and won, so the power row measured the monitor with its 10 MHz clock. The row's
+``slow mode`` was not what ran, though the 25 uW limit was met (19.90 uW at tt in the CI runs of
+commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include. The clock frequency
+is not printed by the bench, and no test checks it.

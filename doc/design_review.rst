@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 who worked concrete cases through it by hand. A second reading of the plan later added three cases
-(S1 to S3), and a review of the first landing added five (L1 to L5). Every fix below is in the
+(S1 to S3), a review of the first landing added five (L1 to L5), and the later landings added
+L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. Every fix below is in the
 design. R7 needs none, and the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
@@ -216,3 +217,40 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - minor
      - The release is checked twenty periods after vrst is fully up as well, whichever is later.
      - powerup_vrst_live, powerup_order and powerup_ramp at every corner
+   * - L10
+     - The power bench set its 1 us period ahead of the include that sets the fast-mode period, so
+       the later value held and the power row measured the monitor in fast mode.
+     - minor
+     - The slow-mode period is set after the include. The limit was met in both modes.
+     - power at tt
+   * - M1
+     - The compensated divider makes the tap lead the rail (9.9 ns on a 1 V/us ramp at tt, 14.3 ns
+       at slow), which a first-order lag can't represent, so a fitted time constant came out
+       negative.
+     - minor
+     - The model bench takes a lag that is not positive as none, and the model's tap follows the
+       rail at once. On fast ramps the model asserts later than the transistors by the lead times
+       the slope (10 mV at 1 V/us), which the design notes state.
+     - the model bench prints tap_lag33_ns and tap_lag18_ns; the divider bench at every corner
+   * - M2
+     - In RTL simulation an unknown decision before the first clock edge is counted towards
+       release, because ``brownout == below`` is then unknown.
+     - minor
+     - None. The SR latch never holds an unknown level in silicon, and the count can gain at most
+       one before the first decision. brownout and reset_n stay known.
+     - ``tb/bod_reset_tb.sv`` in the logic bench
+   * - M3
+     - The kit's Liberty has its slow corner at 125 C and its fast corner at -40 C, the reverse of
+       the transistor corners, and the flow's final report takes one parasitic extraction for both.
+     - minor
+     - None in the flow, since the kit has no other Liberty. The setup slack is 3.9 ns and the hold
+       slack 0.15 ns, and the logic's transistor netlist runs at the transistor corners in every
+       whole-monitor bench.
+     - flow_setup_slack, flow_hold_slack; function, ripple and response at every corner
+   * - M4
+     - A tap placed one unit off in the string generator moves the trip by about 125 mV, but only
+       the 30-sample trip rows would have caught it, late in the run.
+     - serious
+     - The divider bench holds both ratios at every corner within 7 mV and 4 mV of trip, and the
+       planted fault ``divider_tap_one_low.patch`` checks that it fails.
+     - divider_ratio_33, divider_ratio_18
