@@ -1,7 +1,7 @@
 noise of the comparator at its evaluation operating point, an estimate from .noise
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 * the clocked comparator is estimated here from .noise at a static point of the evaluation.
-* KLU gives wrong .noise results, so this deck goes back to the sparse solver.
+* ngspice refuses .noise under KLU, so this deck goes back to the sparse solver.
 .options sparse
 
 * the 3.3 V tap's Thevenin resistance (19 units) and capacitance, as in the decision bench

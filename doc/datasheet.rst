@@ -1,0 +1,487 @@
+lawful-rail brown-out monitor
+=============================
+
+lawful-rail watches an I/O rail of an IHP SG13G2 microcontroller and asserts an active-low reset in
+an always-on 3.3 V domain when the rail falls through 2.90 V (3.3 V range) or 1.62 V (1.8 V range).
+A string of rhigh resistors divides the rail, and a reduced-activity dynamic comparator on the 1.2 V
+core supply compares the selected tap with a 0.6 V reference once per clock. An SR latch holds each
+decision, a synchronous block debounces the decisions, and a level shifter drives ``reset_n`` in the
+reset domain. Reset is asserted after two consecutive decisions below the trip and released after
+sixteen consecutive decisions above it. No trim is fitted.
+
+.. code-block:: text
+
+    vmon ──┬── bod_divider ────────────────────────────────────────┐
+           │   rhigh string, taps 24/116 and 43/116                │ vtap
+    range18 ── hv inverter (vmon) ── range shifter (vrst) ── hv tap switches
+    vref ───── replica string (both ends on vref) ─────────────────┤ vrefc
+                                                                   ▼
+    clk ─────────────────────────────────────────► bod_comparator ─► bod_srlatch ─ below ─┐
+      │                                            (bod_core, drawn)                       │
+      └──────────────────────────────────────────► bod_debounce (logic) ◄─────────────────┘
+    por_n ── AND ── bod_vrst_detector (vrst) ─────►      │ brownout
+                                                   bod_shifter (vrst) ──► reset_n
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vmon
+     - input
+     - 0 to 3.6 V
+     - monitored rail, which also feeds the divider
+   * - range18
+     - input
+     - 0 or vmon
+     - high selects the 1.8 V range, low the 3.3 V range; static
+   * - vref
+     - input
+     - 0.6 V
+     - reference
+   * - clk
+     - input
+     - vdd
+     - 10 MHz (fast mode) or 1 MHz (slow mode), 50% duty
+   * - por_n
+     - input
+     - vdd
+     - core power-on reset of the debounce block, active low
+   * - reset_n
+     - output
+     - vrst
+     - reset to the always-on domain, active low
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - core supply and ground
+   * - vrst
+     - supply
+     - 3.0 to 3.6 V
+     - always-on reset domain
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Core supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Reset domain vrst
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Monitored rail vmon
+     - 0
+     -
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Reference vref
+     -
+     - 0.6
+     -
+     - V
+   * - Clock, fast mode
+     -
+     - 10
+     -
+     - MHz
+   * - Clock, slow mode
+     -
+     - 1
+     -
+     - MHz
+   * - Load on reset_n
+     -
+     - 1
+     -
+     - pF
+
+Every characteristic below was simulated with vref fed through 1 kΩ, clk with 0.5 ns edges through
+100 Ω and 1 pF on reset_n. The corners are tt (1.2 V, 27 C, vrst 3.3 V), slow (ss, 1.08 V, -40 C,
+vrst 3.6 V, high-resistance and high-capacitance passives) and fast (ff, 1.32 V, 105 C, vrst 3.0 V,
+low passives).
+
+Electrical characteristics
+--------------------------
+
+The figures come from three kinds of simulation, each named in the table: the extracted core
+(bod_core drawn and extracted, capacitance only, with the rest of the monitor as schematic with wire
+estimates and the logic as the kit's standard-cell transistors), the schematic, and the model. Unless
+a row says otherwise they are from the sign-off run of CI on commit d5cd087 (``.ci/run``, which runs
+``signoff run signoff/lawful_rail.toml`` and ``signoff run signoff/lawful_rail_core.toml``). Trip
+errors are each sample's own falling trip minus the nominal trip, over 30 fixed-seed mismatch
+samples at each of the three corners (90 in all), and typ is their mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Falling trip, 3.3 V range
+     - nominal
+     -
+     - 2.900
+     -
+     - V
+     - design (24/116 of the rail equals 0.6 V)
+   * - Trip error, 3.3 V range
+     - fast mode, 90 samples
+     - -26.7
+     - -2.1
+     - 17.3
+     - mV
+     - extracted core
+   * - Trip error, 3.3 V range
+     - slow mode, 90 samples
+     - -24.6
+     - -1.9
+     - 16.7
+     - mV
+     - extracted core
+   * - Trip error at 3 sigma, 3.3 V range
+     - fast mode, worst corner (fast)
+     - -28.3
+     -
+     - 29.3
+     - mV
+     - extracted core
+   * - Falling trip, 1.8 V range
+     - nominal
+     -
+     - 1.620
+     -
+     - V
+     - design (43/116 of the rail equals 0.6 V at 1.6186 V)
+   * - Trip error, 1.8 V range
+     - fast mode, 90 samples
+     - -12.2
+     - -2.4
+     - 15.9
+     - mV
+     - extracted core
+   * - Trip error, 1.8 V range
+     - slow mode, 90 samples
+     - -11.5
+     - -1.7
+     - 15.3
+     - mV
+     - extracted core
+   * - Trip error at 3 sigma, 1.8 V range
+     - fast mode, worst corner (fast)
+     - -17.6
+     -
+     - 15.9
+     - mV
+     - extracted core
+   * - Hysteresis
+     -
+     -
+     - none
+     -
+     -
+     - design (sixteen decisions above the trip release reset)
+   * - Divider ratio, 3.3 V range
+     - three corners
+     - 0.20688
+     - 0.20689
+     - 0.20689
+     -
+     - schematic (divider bench)
+   * - Divider ratio, 1.8 V range
+     - three corners
+     - 0.37067
+     - 0.37068
+     - 0.37068
+     -
+     - schematic (divider bench)
+   * - Comparator threshold
+     - vtap minus vrefc, tt
+     -
+     - -0.35
+     -
+     - mV
+     - extracted core (model bench)
+   * - Decision time, 2 mV overdrive
+     - fast mode, worse sign, three corners
+     - 2.18
+     - 2.61
+     - 3.67
+     - ns
+     - extracted core (core configuration)
+   * - Shifter's vdd detector trip
+     - vdd falling at 20 mV/us, tt
+     -
+     - 0.79
+     -
+     - V
+     - extracted core (model bench)
+   * - vrst detector trip
+     - DC sweep, three corners
+     - 1.19
+     - 1.71
+     - 2.26
+     - V
+     - schematic (design notes)
+   * - Model trip minus transistor trip
+     - 3.3 V and 1.8 V range, tt
+     -
+     - 0.71, 0.70
+     -
+     - mV
+     - model against extracted core
+
+The decision time and the detector trip are from runs without mismatch. The trip rows and the
+divider bench use the kit's res, cap and hbt corners with the MOS corner (high-resistance passives
+at slow, low at fast).
+
+Timing
+------
+
+Reset is asserted after two consecutive decisions below the trip. A decision is formed within 5 ns of
+the rising clock edge, held by the SR latch, and sampled by the debounce block on the falling edge.
+reset_n then follows brownout through the level shifter. Reset is released after sixteen consecutive
+decisions above the trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Assertion after a rail step through the trip
+     - fast mode, 3.3 V range, step from 50 mV above to 50 mV below with a 10 ns edge, four clock
+       phases, three corners
+     - 248.9
+     -
+     - 256.4
+     - ns
+     - extracted core (response bench)
+   * - Assertion over every clock phase
+     - fast mode, 100 phases of one period
+     - 159
+     -
+     - 258
+     - ns
+     - model (``make model-phases``)
+   * - Assertion over every clock phase
+     - slow mode, 100 phases of one period
+     - 1513
+     -
+     - 2503
+     - ns
+     - model (``make model-phases``)
+   * - Assertion after a collapse of the rail
+     - rail to 0 to 1.4 V, or 50 mV below the trip, with a 10 ns edge
+     -
+     -
+     - 400
+     - ns
+     - extracted core (collapse bench, every case met)
+   * - Release after the rail recovers
+     - sixteen decisions above the trip
+     - 15.5
+     -
+     - 16.5
+     - clock periods
+     - design
+   * - Shifter delay, brownout to reset_n
+     - 1 pF load, rising brownout, tt
+     -
+     - 2.96
+     -
+     - ns
+     - extracted core (model bench)
+   * - Shifter delay, release
+     - 1 pF load, falling brownout, tt
+     -
+     - 1.91
+     -
+     - ns
+     - extracted core (model bench)
+
+.. figure:: plots/response.png
+
+   Reset after a rail step from 50 mV above to 50 mV below the trip, 3.3 V range, fast mode, tt,
+   extracted core (``make curves``, record ``build/records/response.txt``, circuits of commit
+   05a2758).
+
+.. figure:: plots/decision.png
+
+   Decision time against overdrive beyond the core's own threshold, fast mode, tt, extracted core
+   (``make curves``, the same run).
+
+With the rail falling as a ramp the rail's fall during the response sets how far below the trip it
+is when brownout rises. In the model (``make model-ramp``) this was 0.2 mV at 1 V/ms, 22.5 mV at
+0.1 V/us and 225 mV at 1 V/us in fast mode, and ten times as much in slow mode.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Condition
+     - Typ
+     - Unit
+     - Source
+   * - vdd
+     - 3.3 V range, rail at 3.3 V, slow mode (1 MHz), tt
+     - 0.77
+     - uW
+     - extracted core
+   * - vmon
+     - the same
+     - 13.60
+     - uW
+     - extracted core
+   * - vrst
+     - the same
+     - 0.43
+     - uW
+     - extracted core
+   * - Total
+     - the same
+     - 14.79
+     - uW
+     - extracted core
+   * - Total, fast mode (10 MHz)
+     - 3.3 V range, rail at 3.3 V, tt
+     - 19.90
+     - uW
+     - extracted core
+
+The slow-mode figures are from ``signoff sim signoff/lawful_rail.toml power --corner tt`` on commit
+05a2758, and the fast-mode total from the CI run of commit d5cd087, in which the power bench ran the
+fast clock by mistake (design notes, "Power bench ran in fast mode"). The divider draws most of the
+power, in proportion to the square of the rail.
+
+.. figure:: plots/power.png
+
+   Power against the rail in both ranges, slow mode, tt, extracted core (``make curves``, record
+   ``build/records/power_curve.txt``, circuits of commit 05a2758).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate from ``.noise`` at
+its evaluation operating points (``make noise``, tt, schematic comparator). It is 394 uV rms at the
+comparator's input, and the divider adds 160 uV in the 3.3 V range and 146 uV in the 1.8 V range.
+Referred to the rail this is 2.06 mV rms in the 3.3 V range and 1.13 mV rms in the 1.8 V range,
+which widens the 3 sigma trip spread from mismatch by about 3% (24 to 24.8 mV and 13 to 13.4 mV).
+The trip figures above are from transient simulations, in which ngspice's devices are silent, so
+they do not contain this noise.
+
+Area and layout
+---------------
+
+.. figure:: bod_core_layout.png
+
+   bod_core, the comparator, SR latch and level shifter drawn as one core with the input pair
+   common-centroid (``make layout-plot``).
+
+bod_core covers 13689 um² (118.5 um by 115.6 um) and passes DRC and LVS in the core configuration of the
+CI run of commit d5cd087. The divider, the vrst detector and the debounce logic are not drawn. The
+divider's devices take about 10100 um² (8625 um² of rhigh in the string and its replica, 1057 um² of
+cmim), as summed from its netlist, before spacing. The stock OpenROAD flow placed the debounce
+logic's 29 cells in a 120 um by 120 um core, which the flow's power grid needs rather than the cells.
+
+Application notes
+-----------------
+
+range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, at the
+monitored rail's own level, and never change it while the monitor runs. The range inverter runs from
+vmon and the range shifter from vrst, so the selected tap switch stays fully on while the rail
+collapses and the tap follows the rail down.
+
+reset_n is valid only while clk runs. The decisions are clocked and the debounce counts decisions,
+so with the clock stopped reset_n holds its last level whatever the rail does. A system that stops
+the monitor's clock must hold its own reset, or keep the clock running through any period in which
+the rail can fall.
+
+The trip follows vref in the ratio of the divider, 4.83 mV per mV in the 3.3 V range and 2.70 mV per
+mV in the 1.8 V range, so the chip's reference error adds to the trip error. The reference side of
+the comparator is a replica string with both ends on vref, which draws no current from vref.
+
+At power-up reset_n is low until vrst is up, por_n has risen, and sixteen decisions above the trip
+have been taken. reset_n is also low while vdd is below the shifter's detector trip with vrst
+present. Any supply order can be used.
+
+Real-number model
+-----------------
+
+``model/bod_monitor_model.sv`` has the ports of the monitor, with vmon, vref and the supplies as
+``real``. It reads its parameters as plusargs and stops with the parameter's name if one is missing
+or not a number. The values at tt, from the model bench of the CI run of commit d5cd087, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+     - Value at tt
+   * - ``+bod_ratio33``
+     - tap over rail, 3.3 V range
+     - 0.206887
+   * - ``+bod_ratio18``
+     - tap over rail, 1.8 V range
+     - 0.370675
+   * - ``+bod_offset_mv``
+     - comparator threshold, vtap minus vref (mV)
+     - -0.351562
+   * - ``+bod_decision_ns``
+     - rising clk to a valid decision (ns)
+     - 2.611
+   * - ``+bod_tap_tau_ns``
+     - time constant of the tap (ns)
+     - 0
+   * - ``+bod_shifter_ns``
+     - brownout to reset_n (ns)
+     - 2.9605
+   * - ``+bod_vdd_trip_v``
+     - vdd below which reset_n is low (V)
+     - 0.794018
+
+The tap time constant is zero because the compensated divider leads the rail by about 10 ns rather
+than lagging it, which a first-order lag can't represent. On fast ramps the model therefore asserts
+somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip was 0.71 mV above
+the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt. The model takes the
+vrst detector's trip as 1.71 V at every corner. It decides at every clock edge whatever vdd is, so
+it does not model the comparator at a low core supply.
+
+Open limits
+-----------
+
+Every row of the specification is met in the CI run of commit d5cd087, including the stretch bound
+of ±40 mV on the 3.3 V range trip error (worst 3 sigma bound 29.3 mV), and no limit is open. The
+noise above is an estimate and is not part of any row.

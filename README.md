@@ -48,11 +48,11 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit f4c9c51 (`.ci/run` with an empty
-HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`).
-Every bench simulates bod_core
-extracted from its layout (capacitance only) and the rest of the monitor as schematic with wire
-estimates, the logic as transistors. The trip rows give the mean minus and plus three standard
+Every figure below is from the CI run on a clean clone of commit d5cd087 (`.ci/run` with an empty
+HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`),
+except the power row (see below). Every analog bench simulates bod_core extracted from its layout
+(capacitance only) and the rest of the monitor as schematic with wire estimates, the logic as the
+kit's standard-cell transistors. The trip rows give the mean minus and plus three standard
 deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
 slow (ss, 1.08 V, -40 C, vrst 3.6 V, wcs passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs
 passives).
@@ -69,37 +69,51 @@ passives).
 | false resets under core-supply ripple, 1.8 V range | 0 | 0 | 0 | 0 | met |
 | reset time after a step through the trip (ns) | at most 400 | 255.95 | 256.38 | 256.02 | met |
 | response cases that waited a full clock period | at least 1 | 4 | 4 | 4 | met |
-| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 19.90 (vdd 5.88, rail 13.59, vrst 0.43) | | | met |
+| total power, rail at 3.3 V, slow mode (uW) | at most 25 | 14.79 (vdd 0.77, rail 13.60, vrst 0.43) | | | met |
+| model trip minus transistor trip, 3.3 V range (mV) | within ±10 | +0.71 (model) | | | met |
+| model trip minus transistor trip, 1.8 V range (mV) | within ±10 | +0.70 (model) | | | met |
+| logic bench failures (Icarus) | 0 | 0 | | | met |
+| flow violations after routing | 0 | 0 | | | met |
+| flow setup slack, worse of slow and fast (ns) | at least 0 | 3.868 | | | met |
+| flow hold slack, worse of slow and fast (ns) | at least 0 | 0.149 | | | met |
 | whole monitor function, missed expectations | 0 | 0 | 0 | 0 | met |
 | collapse cases without reset in 400 ns | 0 | 0 | 0 | 0 | met |
 | power-up, five supply orders, misses | 0 | 0 | 0 | 0 | met |
 | power-up, vrst rising before por_n, misses | 0 | 0 | 0 | 0 | met |
 | power-up, vrst rising under a live core, misses | 0 | 0 | 0 | 0 | met |
 | power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
-| model against transistors, trip (mV) | within ±10 | | | | not built (pending) |
-| logic bench failures, flow violations and slack | 0, 0, ≥ 0 | | | | not built (pending) |
+| divider ratio, 3.3 V range | 0.2064 to 0.2074 | 0.20689 | 0.20688 | 0.20689 | met |
+| divider ratio, 1.8 V range | 0.3698 to 0.3716 | 0.37068 | 0.37067 | 0.37068 | met |
 
-The decision time is the worse of the two signs. The rows from function on, and the trip, ripple
-and response rows, simulate the whole monitor with the core extracted. In the same run the core's
-own configuration passed DRC (no violation) and LVS, with an area of 13689 um²; the layout is the
-one whose LVS matched 50 devices and 9 ports, with 334 fF of extracted wiring, in the CI run of
-commit fba79d2. The planted faults (a crossed input-pair drain in the layout, and a
-vrst detector whose sense device sits on the wrong tap of its diode string) were caught by LVS and
-by the powerup_vrst row.
+The decision time is the worse of the two signs. The logic and flow rows are not analog corners: the
+logic bench runs the model's self-checking testbench and a reset test in Icarus, and the flow bench
+runs the stock OpenROAD flow on the debounce logic and times it at the kit's slow and fast corners
+with a 5% derate. The model rows compare the model's falling trip in Icarus, with parameters from
+block simulations in the same run, with the transistors' trip of the whole monitor at tt.
 
-That CI run ended SIGNOFF OPEN for the monitor's configuration (every failing row is pending) and
-SIGNOFF PASS for the core's, and took 42.2 minutes on 8 cores (design notes, bench run times).
-Everything still open is listed in `signoff/pending`, which `make test`
-prints first: the model, the logic's benches and flow, the two faults that come with them, the
-comparator's noise estimate and the datasheet.
+The power bench of that CI run measured the monitor with its fast clock by mistake (19.90 uW); the
+power row above is from `signoff sim signoff/lawful_rail.toml power --corner tt` on commit 05a2758,
+in which the bench runs the 1 MHz clock (design notes, "Power bench ran in fast mode").
+
+In the same CI run the core's own configuration passed DRC (no violation) and LVS, with an area of
+13689 um². Four planted faults were caught: a crossed input-pair drain in the layout (LVS), a vrst
+detector whose sense device sits on the wrong tap of its diode string (powerup_vrst), the divider's
+3.3 V tap one unit low (divider_ratio_33, a figure that the model bench also prints) and a release
+count compared one too high in the debounce logic (logic_bench). Both configurations ended SIGNOFF
+PASS, and the run took 59 minutes on 8 cores, with other simulations running beside it for part of
+the time. `signoff/pending`, which `make test` prints first, is empty.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
 (`tests/cases/measure`) cover the trip search, the assertion count, and the power, response,
-collapse, function, power-up and decision measurements (the trip search and the last five also
-with a transient that stops), and `tests/rules` covers the project's own measurement
-of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`), which runs on the core's GDS
-in CI.
+collapse, function, power-up, decision and model bench measurements (the trip search and five of
+the others also with a transient that stops). `tests/test_model_figures.tcl` covers the model
+bench's reading of figures, `tests/cases/model` the model's parameter checks and known-answer
+trips, `tests/flow` the flow bench's reading of the flow's reports, `doc/plots/test_plots.tcl` the
+plot scripts' reading of records, and `tests/rules` the project's own measurement of the kit's
+rules LU.b and the wide-line spacing (`layout/rules.py`), which runs on the core's GDS in CI.
+
+The datasheet is `doc/datasheet.rst`.
 
 ## Files
 
