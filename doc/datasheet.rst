@@ -128,7 +128,7 @@ Electrical characteristics
 The figures come from three kinds of simulation, each named in the table: the extracted core
 (bod_core drawn and extracted, capacitance only, with the rest of the monitor as schematic with wire
 estimates and the logic as the kit's standard-cell transistors), the schematic, and the model. Unless
-a row says otherwise they are from the sign-off run of CI on commit d5cd087 (``.ci/run``, which runs
+a row says otherwise they are from the sign-off run of CI on commit 8f67a06 (``.ci/run``, which runs
 ``signoff run signoff/lawful_rail.toml`` and ``signoff run signoff/lawful_rail_core.toml``). Trip
 errors are each sample's own falling trip minus the nominal trip, over 30 fixed-seed mismatch
 samples at each of the three corners (90 in all), and typ is their mean.
@@ -256,6 +256,12 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - mV
      - model against extracted core
 
+.. figure:: plots/trip_spread.png
+
+   Trip error of every mismatch sample at each corner, fast mode, extracted core, with the mean and
+   3 sigma bounds and the limits (CI run of commit 8f67a06, ``make plots`` on that run's
+   ``spec/values.csv`` and the sample logs beside it).
+
 The decision time and the detector trip are from runs without mismatch. The trip rows and the
 divider bench use the kit's res, cap and hbt corners with the MOS corner (high-resistance passives
 at slow, low at fast).
@@ -381,9 +387,9 @@ Power
      - uW
      - extracted core
 
-The slow-mode figures are from ``signoff sim signoff/lawful_rail.toml power --corner tt`` on commit
-05a2758, and the fast-mode total from the CI run of commit d5cd087, in which the power bench ran the
-fast clock by mistake (design notes, "Power bench ran in fast mode"). The divider draws most of the
+The slow-mode figures are from the CI run of commit 8f67a06, and the fast-mode total from the CI run
+of commit d5cd087, in which the power bench ran the fast clock by mistake (design notes, "Power bench
+ran in fast mode"). The divider draws most of the
 power, in proportion to the square of the rail.
 
 .. figure:: plots/power.png
@@ -411,7 +417,7 @@ Area and layout
    common-centroid (``make layout-plot``).
 
 bod_core covers 13689 um² (118.5 um by 115.6 um) and passes DRC and LVS in the core configuration of the
-CI run of commit d5cd087. The divider, the vrst detector and the debounce logic are not drawn. The
+CI run of commit 8f67a06. The divider, the vrst detector and the debounce logic are not drawn. The
 divider's devices take about 10100 um² (8625 um² of rhigh in the string and its replica, 1057 um² of
 cmim), as summed from its netlist, before spacing. The stock OpenROAD flow placed the debounce
 logic's 29 cells in a 120 um by 120 um core, which the flow's power grid needs rather than the cells.
@@ -442,7 +448,7 @@ Real-number model
 
 ``model/bod_monitor_model.sv`` has the ports of the monitor, with vmon, vref and the supplies as
 ``real``. It reads its parameters as plusargs and stops with the parameter's name if one is missing
-or not a number. The values at tt, from the model bench of the CI run of commit d5cd087, are:
+or not a number. The values at tt, from the model bench of the CI run of commit 8f67a06, are:
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +488,6 @@ it does not model the comparator at a low core supply.
 Open limits
 -----------
 
-Every row of the specification is met in the CI run of commit d5cd087, including the stretch bound
+Every row of the specification is met in the CI run of commit 8f67a06, including the stretch bound
 of ±40 mV on the 3.3 V range trip error (worst 3 sigma bound 29.3 mV), and no limit is open. The
 noise above is an estimate and is not part of any row.

@@ -539,6 +539,15 @@ The sign-off runs of the issue, all on clean clones and all ending SIGNOFF OPEN 
      - 309
      - 73 s
 
+The model, logic, flow and divider benches came next. The CI run of commit d5cd087 took 59 minutes
+(3535 s in ``make test``, 380 core-minutes) with other simulations running beside it for part of
+the time. In the CI run of commit 8f67a06, on the otherwise idle machine, ``.ci/run`` took 44.0
+minutes, the spec group of the monitor's configuration 2474 s and 316 core-minutes, and its three
+planted faults 125 s. Of the new benches the model bench took 5.8 minutes, the flow 0.8 minutes on
+two cores, the divider bench 0.1 minutes at each corner and the logic bench a few seconds. The power
+bench, now in slow mode, took 1.1 minutes in place of 6.5. The other benches took what the table
+gives, within a few percent (median trip run 0.92 minutes for trip33 at tt).
+
 What changed from fba79d2 on, with the reason each change keeps what the bench shows:
 
 - ``chgtol=1e-15`` in place of ``1e-16`` and the fast-mode windows of the whole monitor capped at

@@ -48,9 +48,8 @@ valid only while clk runs. With the clock stopped it holds its last level.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit d5cd087 (`.ci/run` with an empty
-HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`),
-except the power row (see below). Every analog bench simulates bod_core extracted from its layout
+Every figure below is from the CI run on a clean clone of commit 8f67a06 (`.ci/run` with an empty
+HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`). Every analog bench simulates bod_core extracted from its layout
 (capacitance only) and the rest of the monitor as schematic with wire estimates, the logic as the
 kit's standard-cell transistors. The trip rows give the mean minus and plus three standard
 deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
@@ -91,17 +90,15 @@ runs the stock OpenROAD flow on the debounce logic and times it at the kit's slo
 with a 5% derate. The model rows compare the model's falling trip in Icarus, with parameters from
 block simulations in the same run, with the transistors' trip of the whole monitor at tt.
 
-The power bench of that CI run measured the monitor with its fast clock by mistake (19.90 uW); the
-power row above is from `signoff sim signoff/lawful_rail.toml power --corner tt` on commit 05a2758,
-in which the bench runs the 1 MHz clock (design notes, "Power bench ran in fast mode").
+Up to commit d5cd087 the power bench ran the monitor with its fast clock by mistake, and gave
+19.90 uW at tt (design notes, "Power bench ran in fast mode").
 
 In the same CI run the core's own configuration passed DRC (no violation) and LVS, with an area of
 13689 um². Four planted faults were caught: a crossed input-pair drain in the layout (LVS), a vrst
 detector whose sense device sits on the wrong tap of its diode string (powerup_vrst), the divider's
 3.3 V tap one unit low (divider_ratio_33, a figure that the model bench also prints) and a release
 count compared one too high in the debounce logic (logic_bench). Both configurations ended SIGNOFF
-PASS, and the run took 59 minutes on 8 cores, with other simulations running beside it for part of
-the time. `signoff/pending`, which `make test` prints first, is empty.
+PASS, and the run took 44.0 minutes on 8 cores (design notes, bench run times). `signoff/pending`, which `make test` prints first, is empty.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
