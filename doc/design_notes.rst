@@ -545,8 +545,10 @@ the time. In the CI run of commit 8f67a06, on the otherwise idle machine, ``.ci/
 minutes, the spec group of the monitor's configuration 2474 s and 316 core-minutes, and its three
 planted faults 125 s. Of the new benches the model bench took 5.8 minutes, the flow 0.8 minutes on
 two cores, the divider bench 0.1 minutes at each corner and the logic bench a few seconds. The power
-bench, now in slow mode, took 1.1 minutes in place of 6.5. The other benches took what the table
-gives, within a few percent (median trip run 0.92 minutes for trip33 at tt).
+bench, now in slow mode, took 1.1 minutes in place of 6.5. Against the table, no other bench took more than 5%
+longer, and powerup, powerup_ramp and decision took 10 to 16% less (median trip run 0.92 minutes
+for trip33 at tt). The model bench repeats the decision bench's circuit at tt and the divider
+bench's simulation, because benches share no results.
 
 What changed from fba79d2 on, with the reason each change keeps what the bench shows:
 

@@ -1,5 +1,6 @@
 # reads each case of tests/cases/flow as the flow script reads the flow's own
-# reports, and compares the figures or the failure with the case's expected.txt
+# reports (route.txt, finish.txt and corner_slack.txt stand for 5_2_route.log, 6_finish.rpt and
+# 6_corner_slack.rpt), and compares the figures or the failure with the case's expected.txt
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $project flow run_flow.tcl]
 
@@ -14,8 +15,8 @@ foreach folder $cases {
     set case [file tail $folder]
     set expected [string trim [read_text [file join $folder expected.txt]]]
     set status [catch {
-        flow_figures [file join $folder 5_2_route.log] [file join $folder 6_finish.rpt] \
-            [file join $folder 6_corner_slack.rpt]
+        flow_figures [file join $folder route.txt] [file join $folder finish.txt] \
+            [file join $folder corner_slack.txt]
     } result]
 
     if {[regexp {^fails: (.*)$} $expected -> reason]} {
