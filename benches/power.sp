@@ -11,7 +11,7 @@ vpor por_n 0 pwl(0 0 100n 0 101n {vdd})
 
 .control
 set num_threads=1
-save v(reset_n) i(vdd) i(vmon) i(vrst)
+save v(reset_n) v(clk) i(vdd) i(vmon) i(vrst)
 tran 1n 23u 0 5n
 .endc
 .include power_measure.inc

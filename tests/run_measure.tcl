@@ -4,15 +4,23 @@ set folder [file join [file dirname [file normalize [info script]]] cases measur
 set work [file join [pwd] build measure_tests]
 file mkdir $work
 
+# figures printed as name = number, and ngspice's exit status under "exit status"; a deck that
+# ngspice cannot start yields nothing, so each of its cases fails
 proc figures_of {deck folder work} {
     set log [file join $work [file rootname $deck].log]
-    if {[catch {exec ngspice -b [file join $folder $deck] > $log 2>@1} message]} {
-        puts "ngspice failed on $deck: $message"
+    set status 0
+    if {[catch {exec ngspice -b [file join $folder $deck] > $log 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            puts "ngspice did not run on $deck: $message"
+            return [dict create]
+        }
+        set status [lindex $code 2]
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set figures [dict create]
+    set figures [dict create "exit status" $status]
     foreach line [split $text \n] {
         if {[regexp {^([a-z_0-9]+) = (\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
@@ -24,18 +32,53 @@ proc figures_of {deck folder work} {
     return $figures
 }
 
-set passed 0
-set failed 0
 set channel [open [file join $folder expected.txt] r]
 set lines [split [read $channel] \n]
 close $channel
 
+# cases: deck, figure, known answer, tolerance; a line "deck exit N" says that ngspice must
+# end that deck with status N, where it would otherwise have to end with 0
+set cases {}
+set exits [dict create]
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
         continue
     }
-    lassign $line deck figure expected tolerance
+    if {[lindex $line 1] eq "exit" && [llength $line] == 3} {
+        dict set exits [lindex $line 0] [lindex $line 2]
+    } elseif {[llength $line] == 4 || ([llength $line] == 3 && [lindex $line 2] eq "absent")} {
+        lappend cases $line
+    } else {
+        error "expected.txt: '$line' is not a case"
+    }
+}
+
+# every deck must run to its last block, deck_end.inc, and end with its expected status
+set decks {}
+foreach case $cases {
+    set deck [lindex $case 0]
+    if {$deck ni $decks} {
+        lappend decks $deck
+    }
+}
+foreach deck [dict keys $exits] {
+    if {$deck ni $decks} {
+        error "expected.txt: $deck has an exit line and no case"
+    }
+}
+foreach deck $decks {
+    set status 0
+    if {[dict exists $exits $deck]} {
+        set status [dict get $exits $deck]
+    }
+    lappend cases [list $deck "exit status" $status 0] [list $deck deck_end 1 0]
+}
+
+set passed 0
+set failed 0
+foreach case $cases {
+    lassign $case deck figure expected tolerance
     if {![info exists done($deck)]} {
         set done($deck) [figures_of $deck $folder $work]
     }
@@ -49,8 +92,10 @@ foreach line $lines {
         set values [dict get $done($deck) $name]
     }
     if {$expected eq "absent"} {
-        set ok [expr {[llength $values] == 0}]
-        set seen [expr {[llength $values] ? $values : "none"}]
+        # nothing printed counts only from a deck that reached its end
+        set ran [dict exists $done($deck) deck_end]
+        set ok [expr {[llength $values] == 0 && $ran}]
+        set seen [expr {[llength $values] ? $values : ($ran ? "none" : "none, and the deck never ended")}]
     } elseif {$name eq $figure && [llength $values] > 1} {
         set ok 0
         set seen "$values (printed [llength $values] times)"

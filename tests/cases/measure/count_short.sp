@@ -14,4 +14,5 @@ if window_covered
   echo "false_resets = $&assertions"
 end
 .endc
+.include deck_end.inc
 .end

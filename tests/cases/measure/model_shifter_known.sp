@@ -2,4 +2,5 @@ model bench shifter measurement on an ideal core with a 3 ns shifter and a 0.9 V
 .param stuck=0
 .include model_shifter_stand_in.inc
 .include ../../../benches/model_shifter.inc
+.include deck_end.inc
 .end

@@ -8,4 +8,5 @@ rdrive drive flip 1k
 bflip flip 0 i = v(flip) > 0.5 ? 1m : -1m
 
 .include powerup_stand_in.inc
+.include deck_end.inc
 .end

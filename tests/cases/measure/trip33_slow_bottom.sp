@@ -8,4 +8,5 @@ set decision_node = below
 .endc
 .include ../../../benches/trip_search.inc
 .include ../../../benches/trip_print.inc
+.include deck_end.inc
 .end
