@@ -1454,5 +1454,25 @@ Power bench ran in fast mode
 ``benches/power.sp`` set ``period=1u`` ahead of ``monitor.inc``, whose own ``.param period=100n``
 came later and won, so the power row measured the monitor with its 10 MHz clock. The row's
 ``slow mode`` was not what ran, though the 25 uW limit was met (19.90 uW at tt in the CI runs of
-commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include. The clock frequency
-is not printed by the bench, and no test checks it.
+commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include.
+
+The bench now prints ``clock_period_ns``, the time between the first two rising clk edges inside its
+averaging window, and the project row power_clock_period holds it to 999 to 1001 ns, so a bench
+that runs the fast clock again fails. ``signoff sim signoff/lawful_rail.toml power --corner tt``
+printed 1000 ns and 14.7914 uW (1.2 minutes). Known-answer cases on resistive loads with a clock of
+1 us, 100 ns and 2 us, and with the clock held low, cover the measurement (``power_known.sp``,
+``power_fast_clock.sp``, ``power_double_period.sp``, ``power_no_clock.sp``).
+
+Measurement cases that passed without running
+---------------------------------------------
+
+``tests/run_measure.tcl`` printed "ngspice failed" for a deck that ngspice ended with an error and
+went on to judge what the deck had printed. A case whose known answer is ``absent`` then passed
+whether or not its deck had run: with ngspice missing from PATH, the 17 such cases passed. The six
+``*_stopped.sp`` decks, whose transients stop by design, printed that message in every run.
+
+Every case deck now ends with ``deck_end.inc``, whose control block prints ``deck_end = 1``, and the
+runner adds two cases to each deck: ``deck_end`` printed once, and ngspice's exit status equal to 0
+or to the status that an ``exit`` line of ``expected.txt`` gives (1 for the six stopped decks). An
+``absent`` case passes only for a deck that printed ``deck_end``. A deck that ngspice cannot start
+fails each of its cases. With ngspice removed from PATH the run printed 0 passed and 142 failed.
