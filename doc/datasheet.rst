@@ -274,6 +274,11 @@ the rising clock edge, held by the SR latch, and sampled by the debounce block o
 reset_n then follows brownout through the level shifter. Reset is released after sixteen consecutive
 decisions above the trip.
 
+Every response time depends on the clock mode. The 400 ns bound holds in fast mode only. In slow
+mode (1 MHz) the assertion takes 1.5 to 2.5 us after the rail crosses the trip, depending on where
+the crossing falls in the clock period, and a dip shorter than about two slow periods can pass
+without reset. Choose fast mode where the rail can fall faster than the response allows.
+
 .. list-table::
    :header-rows: 1
 
@@ -307,14 +312,14 @@ decisions above the trip.
      - ns
      - model (``make model-phases``)
    * - Assertion after a collapse of the rail
-     - rail to 0 to 1.4 V, or 50 mV below the trip, with a 10 ns edge
+     - fast mode, rail to 0 to 1.4 V, or 50 mV below the trip, with a 10 ns edge
      -
      -
      - 400
      - ns
      - extracted core (collapse bench, every case met)
    * - Release after the rail recovers
-     - sixteen decisions above the trip
+     - either mode, sixteen decisions above the trip
      - 15.5
      -
      - 16.5
@@ -431,9 +436,10 @@ vmon and the range shifter from vrst, so the selected tap switch stays fully on 
 collapses and the tap follows the rail down.
 
 reset_n is valid only while clk runs. The decisions are clocked and the debounce counts decisions,
-so with the clock stopped reset_n holds its last level whatever the rail does. A system that stops
-the monitor's clock must hold its own reset, or keep the clock running through any period in which
-the rail can fall.
+so with the clock stopped the monitor holds its last decision and cannot assert reset, whatever the
+rail does. No circuit in the monitor detects a stopped clock. A system that stops the monitor's
+clock must hold its own reset, or keep the clock running through any period in which the rail can
+fall.
 
 The trip follows vref in the ratio of the divider, 4.83 mV per mV in the 3.3 V range and 2.70 mV per
 mV in the 1.8 V range, so the chip's reference error adds to the trip error. The reference side of
