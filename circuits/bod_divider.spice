@@ -7,22 +7,44 @@
 xstring vmon tap24 tap43 vss vmon vss bod_string
 xreplica vref replica24 replica43 vref vss vss bod_replica
 
-* range inverter on vmon
-* minimum hv devices, static input
-xinvertp range33 range18 vmon vmon sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvertn range33 range18 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* range bias on vrst
+* Four long diodes put gate_level near half of vrst for tens of nA. The tail and the two
+* current thresholds all copy one reference, so the thresholds are fixed ratios of the tail.
+xbias4 vrst vrst bias_upper vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, sets the standing current
+xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
+xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
+xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
+xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.2 uA with half of vrst on the gate
+xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low overdrive, so the tail works down to a 1.6 V rail
 
-* range shifter on vrst
-* Both pull-downs are off while the rail is collapsed, so the weak latch keeps the selection and the
-* chosen tap switch stays fully on.
-* 1u pull-down beats the weak latch pmos with 1.2 V of vmon on its gate
-xpull33 sel33 range18 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpull18 sel18 range33 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* long weak latch so the pull-downs win
-xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* range comparator on vmon
+* range18 against vmon on a pair of unequal width. Each side's current is copied and set
+* against its own fraction of the tail. pin_high rises once the range18 side takes more
+* than 0.7 of the tail, rail_high once the vmon side takes more than 0.45, so the two
+* are never high together, and both are low while the tail is starved.
+xtail common sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xsinkdiode
+xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=25u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
+xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
+xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, low drop to keep the pair out of triode
+xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xcopyrail rail_high load_rail vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xthresholdpin pin_high sink_gate vss vss sg13_hv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 of the tail
+xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=0.45u l=4u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 0.45 of the tail; with 0.7 above one, never both high
+
+* range latch on vrst
+* Only pin_high and rail_high pull it, and both fall with the rail, so the latch keeps the
+* selection and the chosen tap switch stays fully on while the rail collapses.
+xpull33 sel33 pin_high vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ beats the weak latch pmos with 1.2 V on its gate
+xpull18 sel18 rail_high vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
+xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the pull-downs win
+xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+* vrst rising with the rail down lifts sel33 and holds sel18, so the 3.3 V range, the higher
+* trip, is the state at power-up
+xpowerup33 vrst sel33 cap_cmim w=2.6u l=2.6u $ 10 fF, about the gate load of each side
+xpowerup18 sel18 vss cap_cmim w=2.6u l=2.6u $ equal to xpowerup33
 
 * tap switches
 * about 3 kohm with vrst on the gate, small beside the 135 kohm tap
@@ -58,4 +80,11 @@ xwirespare spare vss cparasitic c=2f
 xwirereplica24 replica24 vss cparasitic c=2f
 xwirereplica43 replica43 vss cparasitic c=2f
 xwirereplicaspare replicaspare vss cparasitic c=2f
+xwirecommon common vss cparasitic c=1f
+xwireloadpin load_pin vss cparasitic c=1f
+xwireloadrail load_rail vss cparasitic c=1f
+xwirepinhigh pin_high vss cparasitic c=1f
+xwirerailhigh rail_high vss cparasitic c=1f
+xwiresinkgate sink_gate vss cparasitic c=2f
+xwiregatelevel gate_level vss cparasitic c=1f
 .ends bod_divider

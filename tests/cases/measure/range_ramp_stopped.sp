@@ -1,0 +1,9 @@
+ramp measurement whose transient stops part-way, so it must print no figure
+.param vdd=1.2 vrst=3.3 stuck18=0
+* a node whose current flips sign at 0.5 V has no solution while its drive is between
+* -0.5 and 1.5 V, from 60 us on
+vdrive drive 0 pwl(0 -2 96u 2)
+rdrive drive flip 1k
+bflip flip 0 i = v(flip) > 0.5 ? 1m : -1m
+.include range_ramp_stand_in.inc
+.end

@@ -1,0 +1,5 @@
+range sweep measurement on both gates high in a band below the turn
+.param vdd=1.2 vrst=3.3 broken=2 gate_share=1
+.param margin_slope=0.1 margin_offset=0 draw_slope=0.5u draw_offset=0 pin_draw=0.1u
+.include range_sweep_stand_in.inc
+.end
