@@ -63,6 +63,7 @@ if $finished_text gt 0.5
   let most = 0
   let drop = -9
   let worst_margin = -1
+  let worst_hold = -1
   let found = 1
   let at_rail = 14.9u + rise_time
   let at_end = 24.9u + 2 * rise_time
@@ -93,7 +94,8 @@ if $finished_text gt 0.5
     let pincharge{$rail} = integ(i(v.xcase{$rail}.vpinmeter))
   end
 
-  * range18 where the 1.8 V range gate passes half of vrst on the way up and down
+  * range18 where the 1.8 V range gate passes half of vrst on the way up and down; the 1.8 V
+  * range is held down to the second level, so a rising rail keeps it that far above range18
   foreach rail 162 200 290 360
     let taken = -1
     let left = -1
@@ -108,7 +110,12 @@ if $finished_text gt 0.5
       let worst_margin = margin * (margin gt worst_margin) + worst_margin * (margin le worst_margin)
       if left gt taken
         meas tran left_level find level at=left
+        let hold_margin = v(rail{$rail})[0] - left_level
         echo "range_leave18_{$rail}_v = $&left_level"
+        echo "range_hold_margin_{$rail}_v = $&hold_margin"
+        let worst_hold = hold_margin * (hold_margin gt worst_hold) + worst_hold * (hold_margin le worst_hold)
+      else
+        let found = 0
       end
     else
       let found = 0
@@ -121,6 +128,7 @@ if $finished_text gt 0.5
   echo "range_gate_v = $&gate_low"
   if found gt 0.5
     echo "range_margin_v = $&worst_margin"
+    echo "range_hold_margin_v = $&worst_hold"
   end
 
   * largest rail and pin current, each a mean over 1 us

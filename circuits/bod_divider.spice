@@ -15,22 +15,26 @@ xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.
 xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.2 uA with half of vrst on the gate
-xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low overdrive, so the tail works down to a 1.6 V rail
+xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low overdrive, so the tail works down to a 1.6 V rail; 16 um2 for matched fractions
 
 * range comparator on vmon
 * range18 against vmon on a pair of unequal width. Each side's current is copied and set
 * against its own fraction of the tail. pin_high rises once the range18 side takes more
-* than 0.7 of the tail, rail_high once the vmon side takes more than 0.45, so the two
-* are never high together, and both are low while the tail is starved.
-xtail common sink_gate vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xsinkdiode
-xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=25u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
-xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
-xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, low drop to keep the pair out of triode
-xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
-xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
-xcopyrail rail_high load_rail vmon vmon sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
-xthresholdpin pin_high sink_gate vss vss sg13_hv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 of the tail
-xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=0.45u l=4u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 0.45 of the tail; with 0.7 above one, never both high
+* than 0.68 of the tail, rail_high once the vmon side takes more than 0.4, and both are low
+* while the tail is starved.
+xtail common sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xsinkdiode
+xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=18u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
+xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=18u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
+xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, low drop to keep the pair out of triode
+xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
+xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
+xcopyrail rail_high load_rail vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
+xthresholdpin pin_high sink_gate vss vss sg13_hv_nmos w=1.36u l=8u ng=1 as=0.462p ad=0.462p ps=3.4u pd=3.4u $ 0.68 of the tail
+xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.4 of the tail; with 0.68 it sums to 1.08
+* The copies gain a few percent from their larger drain voltage, which at a 3.6 V rail ate the
+* 8% between the fractions, so each output also holds the other low.
+xlockpin rail_high pin_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
+xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlockpin
 
 * range latch on vrst
 * Only pin_high and rail_high pull it, and both fall with the rail, so the latch keeps the
