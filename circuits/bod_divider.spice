@@ -14,7 +14,7 @@ xbias4 vrst vrst bias_upper vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.10
 xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
-xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.2 uA with half of vrst on the gate
+xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.4 uA with half of vrst on the gate
 xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low overdrive, so the tail works down to a 1.6 V rail; 16 um2 for matched fractions
 
 * range comparator on vmon
