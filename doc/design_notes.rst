@@ -1456,3 +1456,171 @@ came later and won, so the power row measured the monitor with its 10 MHz clock.
 ``slow mode`` was not what ran, though the 25 uW limit was met (19.90 uW at tt in the CI runs of
 commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include. The clock frequency
 is not printed by the bench, and no test checks it.
+
+Range pin at a mid level
+------------------------
+
+The first range stage fed range18 to one pull-down of the weak latch on vrst and an hv inverter's
+copy of it, on vmon, to the other. With range18 between about 0.85 and 1.30 V at tt (0.80 to 1.30 V
+at fast) and the rail at 3.3 V, both pull-downs beat the latch, sel33 and sel18 both sat low (0.05
+and 0.02 V at tt with range18 at 1.2 V), all four tap switches were open and the comparator read
+vtap and vrefc floating. The inverter drew 21 to 34 uA from the rail at those levels. Because the
+inverter's threshold was a fraction of vmon, a pin held at a fixed level could also choose the
+1.8 V range once the rail sagged, so a 3.3 V system could release reset near 1.7 V.
+
+The range stage now compares range18 with the rail itself:
+
+- A bias on vrst (four long diodes, a long pmos with half of vrst on its gate, about 0.4 uA into an
+  nmos diode) sets one reference current. The comparator's tail and two current thresholds copy it,
+  so the thresholds are fixed fractions of the tail.
+- An nmos pair on vmon takes range18 on a device eight times as wide as the one on vmon. Each side's
+  current is copied by a pmos mirror and set against its threshold. pin_high rises once the range18
+  side takes more than 0.68 of the tail, rail_high once the vmon side takes more than 0.4. The pair
+  is long, so it works in strong inversion and range18 has to come within 0.16 to 0.28 V of the
+  rail before its side takes 0.68. With range18 at the rail the pin side takes 0.89.
+- Each output holds the other low through a small nmos, so the two are never high together whatever
+  the fractions do (see the sizing failures below).
+- pin_high pulls sel33 low and rail_high pulls sel18 low. Both outputs are low while the rail is too
+  low to feed the tail, so the weak latch on vrst keeps its state and the chosen switch gate stays
+  at vrst as the rail collapses. The switch gates still come straight from the latch.
+- Two 10 fF capacitors, from vrst to sel33 and from sel18 to ground, put the latch in the 3.3 V
+  range, the higher trip, when vrst rises with the rail down. Without them the operating point of
+  the latch at a 1.0 V rail was its balanced point (1.41 V on both gates at slow), because nothing
+  else breaks the symmetry in a simulation.
+
+Between the two fractions neither output is high and the latch holds, so the stage has a small
+hysteresis. The 1.8 V range is taken when range18 rises to within the take margin of the rail, and
+left when it falls more than the hold margin below it. A rail that falls with range18 held still is
+limited by the take margin, and a rail that rises by the hold margin, so both rows must stay below
+0.5 V (range18 at 1.5 V with the rail sagged to 2.0 V must select the 3.3 V range).
+
+Benches
+~~~~~~~
+
+``benches/range_sweep.sp`` holds five dividers on rails of 1.0, 1.62, 2.0, 2.9 and 3.6 V, each with a
+bare string beside it. vrst rises over 1 us, then range18 of each divider rises through 1 kohm from
+0 V to its rail over 100 us and falls back. A switch pair counts as conducting when its gate stands
+more than 0.5 V above its tap. For the fewest count both devices of the pair must conduct, and for
+the most count either one is enough. Points where a switch gate moves faster than 1 V/us, that is
+the few nanoseconds of a latch turning, are left out of both counts, and so is the first 2 us. The
+rail current of the range stage is the divider's rail current less its bare string's, averaged over
+1 us, so the charge that a turning switch gate couples into the taps does not count as a standing
+current. The take and hold levels are where sel18 passes half of vrst.
+
+``benches/rail_sag.sp`` drives the divider and the drawn core, as in the trip search, in fast mode.
+The rail falls from 3.3 V to 2.0 V over 1 us, and the decision on ``below`` is read at each falling
+clock edge from 4 to 8 us (40 decisions) with range18 held at 0.6, 0.9, 1.2 and 1.5 V and, as a
+control, tied to the rail. The debounce asserts after two consecutive decisions below, which its own
+bench shows, so the logic is left out.
+
+``benches/range_ramp.sp`` ramps the rail from 0 V to 3.3 V over 100 us with range18 held at 1.2 V.
+
+Results
+~~~~~~~
+
+The figures below are from ``signoff sim signoff/lawful_rail.toml range_sweep --corner
+tt,slow,fast`` (run folder ``build/runs/sweep6``) and ``signoff sim benches/blocks.toml range_sweep
+range_ramp --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives``
+(``build/runs/crossings_range``), on the schematic, without mismatch. Every row passed. The margins
+are the worst of the four rails from 1.62 to 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Take margin (V)
+     - Hold margin (V)
+     - Pairs, fewest and most
+     - Rail current (uA)
+     - Chosen gate (V)
+   * - tt
+     - 0.244
+     - 0.299
+     - 1, 1
+     - 0.86
+     - 3.3
+   * - slow
+     - 0.282
+     - 0.335
+     - 1, 1
+     - 1.21
+     - 3.6
+   * - fast
+     - 0.215
+     - 0.271
+     - 1, 1
+     - 0.64
+     - 3.0
+   * - cold_high
+     - 0.217
+     - 0.278
+     - 1, 1
+     - 0.67
+     - 3.0
+   * - hot_low
+     - 0.264
+     - 0.326
+     - 1, 1
+     - 0.99
+     - 3.6
+   * - slow_mos_fast_passives
+     - 0.217
+     - 0.278
+     - 1, 1
+     - 0.67
+     - 3.0
+   * - fast_mos_slow_passives
+     - 0.261
+     - 0.326
+     - 1, 1
+     - 0.99
+     - 3.6
+
+The smallest take margin is 0.16 V (fast, 3.6 V rail), so range18 driven from the rail through a
+drop of less than 0.16 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
+taken with range18 at 1.376, 1.759, 2.679 and 3.396 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left
+at 1.324, 1.711, 2.607 and 3.301 V. range18 draws at most 3 nA over the sweep, the charging of the pair's gate.
+
+``signoff sim signoff/lawful_rail.toml rail_sag range_ramp --corner tt,slow,fast``
+(``build/runs/sag_final``): with the rail sagged to 2.0 V, every one of the 40 decisions read below
+with range18 held at 0.6, 0.9, 1.2 and 1.5 V (no misses), and every one read above with range18
+tied to the rail, at each corner.
+
+On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range, takes the 1.8 V range
+once the rail passes 0.97 V (tt; 1.14 V at slow, 0.82 V at fast, 0.90 to 1.01 V at the crossings),
+where range18 stands above the rail, and takes the 3.3 V range back at 1.50 V (tt; 1.48 to 1.54 V
+at the other corners). It keeps the 3.3 V range to the end of the ramp. The 1.8 V range is thus
+held only while the rail is below its own 1.62 V trip, where reset is asserted in either range.
+
+The trip does not move. ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner tt --samples
+0`` gave the same figures before the change (``build/runs/trip_before``) and after it
+(``build/runs/trip_after``): 2.8977 V fast mode and 2.8974 V slow mode in the 3.3 V range, 1.6172 V
+and 1.6175 V in the 1.8 V range. ``signoff sim benches/blocks.toml divider_collapse --corner tt``
+(``build/runs/collapse_after``) gave -607.1 and -619.7 mV 100 ns into the collapse, -600.0 mV after
+4 us and chosen gates at 3.3 V, as before. ``signoff sim signoff/lawful_rail.toml power --corner tt``
+(``build/runs/power_after``) gave 18.06 uW (vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW,
+so the range stage costs about 0.58 uA from the rail and 0.41 uA from vrst with range18 at 0 V.
+powerup_vrst and powerup_vrst_live passed at tt (``build/runs/vrst_after``).
+
+Failures met while sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each was seen in ``range_sweep`` and mended before the runs below.
+
+- With the pair 40 um long and the fractions at 0.7 and 0.45, the slow corner's tail was starved at
+  a 1.62 V rail (vrst at 3.6 V gives the largest reference current, and the pair then needs the
+  most overdrive). The 1.8 V range was taken on the way up, but the 3.3 V range was never taken
+  back with range18 at 0 V. The pair is now 18 um long.
+- With the pair 25 um long the stage worked at every corner, but the hold margin was 0.51 to 0.56 V
+  at slow, so a rising rail could keep the 1.8 V range with range18 more than 0.5 V below it. The
+  shorter pair and fractions of 0.68 and 0.4 brought it to 0.34 V at most.
+- With fractions of 0.68 and 0.4 and no lockout, both outputs stood high over part of the falling
+  sweep at a 3.6 V rail at every corner, and both switch gates fell to 0.06 V (zero pairs). The
+  pmos copies work at a larger drain voltage than the diodes they copy, which added a few percent to
+  each and used up the 8% between the fractions. The lockout pair mends it.
+- Without the power-up capacitors, the dividers on a 1.0 V rail started from the latch's balanced
+  operating point at slow and fast and counted two half-conducting pairs.
+- Close to either turning level the chosen gate sags before the latch turns, by up to 0.3 V (tt,
+  1.62 V rail, first sizing), while the comparator output rises slowly enough to half turn on its
+  pull-down. The gate row is therefore read with range18 at 0 V and at the rail, and the pair
+  counts, with their 0.5 V threshold, cover the levels in between.
