@@ -39,10 +39,15 @@ xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * range latch on vrst
 * Only pin_high and rail_high pull it, and both fall with the rail, so the latch keeps the
 * selection and the chosen tap switch stays fully on while the rail collapses.
-xpull33 sel33 pin_high vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ beats the weak latch pmos with 1.2 V on its gate
-xpull18 sel18 rail_high vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
-xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the pull-downs win
-xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+* With vrst down, pin_high and rail_high float up from the copies' leakage and the lockout picks
+* one at random, so the pull-downs draw through a copy of the reference, which rises with the
+* sinks that settle those outputs first.
+xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a switch beside xenable33 with 1.2 V on its gate
+xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 3 uA against the latch pmos's 1 uA
+xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
+xenable18 enable18 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to xenable33
+xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
+xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
 xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
 xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
 * vrst rising with the rail down lifts sel33 and holds sel18, so the 3.3 V range, the higher
@@ -90,5 +95,7 @@ xwireloadrail load_rail vss cparasitic c=1f
 xwirepinhigh pin_high vss cparasitic c=1f
 xwirerailhigh rail_high vss cparasitic c=1f
 xwiresinkgate sink_gate vss cparasitic c=2f
+xwireenable33 enable33 vss cparasitic c=1f
+xwireenable18 enable18 vss cparasitic c=1f
 xwiregatelevel gate_level vss cparasitic c=1f
 .ends bod_divider

@@ -1480,9 +1480,15 @@ The range stage now compares range18 with the rail itself:
   rail before its side takes 0.68. With range18 at the rail the pin side takes 0.89.
 - Each output holds the other low through a small nmos, so the two are never high together whatever
   the fractions do (see the sizing failures below).
-- pin_high pulls sel33 low and rail_high pulls sel18 low. Both outputs are low while the rail is too
-  low to feed the tail, so the weak latch on vrst keeps its state and the chosen switch gate stays
-  at vrst as the rail collapses. The switch gates still come straight from the latch.
+- pin_high pulls sel33 low and rail_high pulls sel18 low, each through a switch in series with a
+  copy of the reference (eight times the sink diode, about 3 uA at tt) against a long latch pmos of
+  about 1 uA. Both outputs are low while the rail is too low to feed the tail, so the weak latch on
+  vrst keeps its state and the chosen switch gate stays at vrst as the rail collapses. The switch
+  gates still come straight from the latch.
+- With vrst down and the rail up, the sinks are off and pin_high and rail_high float up on the
+  copies' leakage until the lockout leaves one of them high. The series copies are off too, so the
+  pull-downs can't act before the sinks, which settle the outputs at a reference current of a few
+  nA, while the pull-downs need most of theirs to turn the latch.
 - Two 10 fF capacitors, from vrst to sel33 and from sel18 to ground, put the latch in the 3.3 V
   range, the higher trip, when vrst rises with the rail down. Without them the operating point of
   the latch at a 1.0 V rail was its balanced point (1.41 V on both gates at slow), because nothing
@@ -1500,7 +1506,8 @@ Benches
 ``benches/range_sweep.sp`` holds five dividers on rails of 1.0, 1.62, 2.0, 2.9 and 3.6 V, each with a
 bare string beside it. vrst rises over 1 us, then range18 of each divider rises through 1 kohm from
 0 V to its rail over 100 us and falls back. A switch pair counts as conducting when its gate stands
-more than 0.5 V above its tap. For the fewest count both devices of the pair must conduct, and for
+more than 0.5 V above its tap, about the hv nmos threshold (10 nA in a 1 um square device at 0.35 V
+at fast, 0.50 V at tt and 0.62 V at slow, from a DC sweep of the kit's model). For the fewest count both devices of the pair must conduct, and for
 the most count either one is enough. Points where a switch gate moves faster than 1 V/us, that is
 the few nanoseconds of a latch turning, are left out of both counts, and so is the first 2 us. The
 rail current of the range stage is the divider's rail current less its bare string's, averaged over
@@ -1579,7 +1586,8 @@ are the worst of the four rails from 1.62 to 3.6 V.
 The smallest take margin is 0.16 V (fast, 3.6 V rail), so range18 driven from the rail through a
 drop of less than 0.16 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
 taken with range18 at 1.376, 1.759, 2.679 and 3.396 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left
-at 1.324, 1.711, 2.607 and 3.301 V. range18 draws at most 3 nA over the sweep, the charging of the pair's gate.
+at 1.324, 1.711, 2.607 and 3.301 V. range18 draws at most 3 nA over the sweep, the charging of
+the pair's gate.
 
 ``signoff sim signoff/lawful_rail.toml rail_sag range_ramp --corner tt,slow,fast``
 (``build/runs/sag_final``): with the rail sagged to 2.0 V, every one of the 40 decisions read below
@@ -1620,6 +1628,13 @@ Each was seen in ``range_sweep`` and mended before the runs below.
   each and used up the 8% between the fractions. The lockout pair mends it.
 - Without the power-up capacitors, the dividers on a 1.0 V rail started from the latch's balanced
   operating point at slow and fast and counted two half-conducting pairs.
+- With the pull-downs switched straight to ground, 12 of 30 mismatch samples at tt
+  (``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30``, run folder
+  ``build/runs/sweep_mc``) took the 1.8 V range with range18 at 0 V while vrst rose, because the
+  operating point with vrst at 0 V left pin_high floating at 1.42 V (sample 3, 1.62 V rail), and the
+  stage took the 3.3 V range back only once the bias came up, about 1.3 us into the 1 us vrst ramp.
+  The margin rows read the full rail there. Two samples also sagged the chosen gate to 2.15 and
+  2.89 V with range18 at a 1.0 V rail. The series copies of the reference mend the first.
 - Close to either turning level the chosen gate sags before the latch turns, by up to 0.3 V (tt,
   1.62 V rail, first sizing), while the comparator output rises slowly enough to half turn on its
   pull-down. The gate row is therefore read with range18 at 0 V and at the rail, and the pair
