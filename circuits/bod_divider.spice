@@ -98,4 +98,6 @@ xwiresinkgate sink_gate vss cparasitic c=2f
 xwireenable33 enable33 vss cparasitic c=1f
 xwireenable18 enable18 vss cparasitic c=1f
 xwiregatelevel gate_level vss cparasitic c=1f
+xwirebiasupper bias_upper vss cparasitic c=1f
+xwirebiaslower bias_lower vss cparasitic c=1f
 .ends bod_divider
