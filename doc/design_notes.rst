@@ -1525,11 +1525,12 @@ bench shows, so the logic is left out.
 Results
 ~~~~~~~
 
-The figures below are from ``signoff sim signoff/lawful_rail.toml range_sweep --corner
-tt,slow,fast`` (run folder ``build/runs/sweep6``) and ``signoff sim benches/blocks.toml range_sweep
-range_ramp --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives``
-(``build/runs/crossings_range``), on the schematic, without mismatch. Every row passed. The margins
-are the worst of the four rails from 1.62 to 3.6 V.
+The figures below are from ``signoff sim signoff/lawful_rail.toml range_sweep rail_sag range_ramp
+--corner tt,slow,fast`` (run folder ``build/runs/final_a1``) and ``signoff sim benches/blocks.toml
+divider_collapse range_sweep range_ramp rail_sag --corner
+cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives`` (``build/runs/final_b``), on the
+schematic, without mismatch. Every row passed. The margins are the worst of the four rails from 1.62
+to 3.6 V, and the rail current the largest of the five rails.
 
 .. list-table::
    :header-rows: 1
@@ -1540,80 +1541,49 @@ are the worst of the four rails from 1.62 to 3.6 V.
      - Pairs, fewest and most
      - Rail current (uA)
      - Chosen gate (V)
-   * - tt
-     - 0.244
-     - 0.299
-     - 1, 1
-     - 0.86
-     - 3.3
-   * - slow
-     - 0.282
-     - 0.335
-     - 1, 1
-     - 1.21
-     - 3.6
-   * - fast
-     - 0.215
-     - 0.271
-     - 1, 1
-     - 0.64
-     - 3.0
-   * - cold_high
-     - 0.217
-     - 0.278
-     - 1, 1
-     - 0.67
-     - 3.0
-   * - hot_low
-     - 0.264
-     - 0.326
-     - 1, 1
-     - 0.99
-     - 3.6
-   * - slow_mos_fast_passives
-     - 0.217
-     - 0.278
-     - 1, 1
-     - 0.67
-     - 3.0
-   * - fast_mos_slow_passives
-     - 0.261
-     - 0.326
-     - 1, 1
-     - 0.99
-     - 3.6
+CROSSING_ROWS
 
-The smallest take margin is 0.16 V (fast, 3.6 V rail), so range18 driven from the rail through a
-drop of less than 0.16 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
-taken with range18 at 1.376, 1.759, 2.679 and 3.396 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left
-at 1.324, 1.711, 2.607 and 3.301 V. range18 draws at most 3 nA over the sweep, the charging of
+The smallest take margin is 0.15 V (fast, 3.6 V rail), so range18 driven from the rail through a
+drop of less than 0.15 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
+taken with range18 at 1.378, 1.763, 2.687 and 3.406 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left
+at 1.324, 1.708, 2.605 and 3.298 V. range18 draws at most 3.3 nA over the sweep, the charging of
 the pair's gate.
 
-``signoff sim signoff/lawful_rail.toml rail_sag range_ramp --corner tt,slow,fast``
-(``build/runs/sag_final``): with the rail sagged to 2.0 V, every one of the 40 decisions read below
-with range18 held at 0.6, 0.9, 1.2 and 1.5 V (no misses), and every one read above with range18
-tied to the rail, at each corner.
+With the rail sagged to 2.0 V, every one of the 40 decisions read below with range18 held at 0.6,
+0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at every
+corner.
 
 On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range, takes the 1.8 V range
-once the rail passes 0.97 V (tt; 1.14 V at slow, 0.82 V at fast, 0.90 to 1.01 V at the crossings),
-where range18 stands above the rail, and takes the 3.3 V range back at 1.50 V (tt; 1.48 to 1.54 V
-at the other corners). It keeps the 3.3 V range to the end of the ramp. The 1.8 V range is thus
-held only while the rail is below its own 1.62 V trip, where reset is asserted in either range.
+once the rail passes 0.98 V (tt; 1.15 V at slow, 0.80 V at fast), where range18 stands above the
+rail, and takes the 3.3 V range back at 1.51 V (tt; 1.54 V at slow, 1.49 V at fast). It keeps the
+3.3 V range to the end of the ramp. The 1.8 V range is thus held only while the rail is below its
+own 1.62 V trip, where reset is asserted in either range.
 
 The trip does not move. ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner tt --samples
 0`` gave the same figures before the change (``build/runs/trip_before``) and after it
-(``build/runs/trip_after``): 2.8977 V fast mode and 2.8974 V slow mode in the 3.3 V range, 1.6172 V
-and 1.6175 V in the 1.8 V range. ``signoff sim benches/blocks.toml divider_collapse --corner tt``
-(``build/runs/collapse_after``) gave -607.1 and -619.7 mV 100 ns into the collapse, -600.0 mV after
-4 us and chosen gates at 3.3 V, as before. ``signoff sim signoff/lawful_rail.toml power --corner tt``
-(``build/runs/power_after``) gave 18.06 uW (vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW,
-so the range stage costs about 0.58 uA from the rail and 0.41 uA from vrst with range18 at 0 V.
-powerup_vrst and powerup_vrst_live passed at tt (``build/runs/vrst_after``).
+(``build/runs/final_a2``): 2.8977 V in fast mode and 2.8974 V in slow mode in the 3.3 V range,
+1.6172 V and 1.6175 V in the 1.8 V range (errors of -2.34, -2.63, -2.81 and -2.53 mV). The nominal
+errors in the table of "Replica string" (0.23 / 0.31 and -1.41 / -1.33 mV) were taken on earlier
+circuits and differ by the same amount before and after this change. ``signoff sim
+benches/blocks.toml divider_collapse --corner tt`` (``build/runs/final_collapse``) gave -607.1 and
+-619.7 mV 100 ns into the collapse, -600.0 mV after 4 us and chosen gates at 3.3 V, as recorded
+under "Results" of the block benches. In the same ``final_a2`` run the power bench gave 18.06 uW
+(vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW, so the range stage costs about 0.58 uA from
+the rail and 0.41 uA from vrst with range18 at 0 V, and powerup_vrst and powerup_vrst_live had no
+misses.
+
+Mismatch was run once, ``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30``
+(``build/runs/sweep_mc2``, on the circuit before the 1 fF wire estimates of the bias stack were
+added). All 30 samples kept their take margin within 0.216 to 0.263 V and their hold margin within
+0.295 to 0.339 V, and drew at most 0.94 uA. On the 1.0 V rail, which cannot fully feed the
+comparator, six samples sagged the chosen gate to 2.52 to 3.26 V with range18 at the rail, and in
+one (sample 5) the latch turned over 9 us with range18 held at 1.0 V, so that for part of that time
+neither pair conducted by the rule above. The rows do not sample mismatch, so they do not show this.
 
 Failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each was seen in ``range_sweep`` and mended before the runs below.
+Each was seen in ``range_sweep`` and mended before the runs above, except the last two, which remain.
 
 - With the pair 40 um long and the fractions at 0.7 and 0.45, the slow corner's tail was starved at
   a 1.62 V rail (vrst at 3.6 V gives the largest reference current, and the pair then needs the
@@ -1628,13 +1598,15 @@ Each was seen in ``range_sweep`` and mended before the runs below.
   each and used up the 8% between the fractions. The lockout pair mends it.
 - Without the power-up capacitors, the dividers on a 1.0 V rail started from the latch's balanced
   operating point at slow and fast and counted two half-conducting pairs.
-- With the pull-downs switched straight to ground, 12 of 30 mismatch samples at tt
+- With the pull-downs switched straight to ground, 14 of 30 mismatch samples at tt
   (``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30``, run folder
   ``build/runs/sweep_mc``) took the 1.8 V range with range18 at 0 V while vrst rose, because the
   operating point with vrst at 0 V left pin_high floating at 1.42 V (sample 3, 1.62 V rail), and the
   stage took the 3.3 V range back only once the bias came up, about 1.3 us into the 1 us vrst ramp.
-  The margin rows read the full rail there. Two samples also sagged the chosen gate to 2.15 and
-  2.89 V with range18 at a 1.0 V rail. The series copies of the reference mend the first.
+  The margin rows read the full rail there. The series copies of the reference mend it.
+- On the 1.0 V rail, mismatch can leave the comparator's output part-way up with range18 at the
+  rail, so the latch turns slowly or its chosen gate sags (Results, mismatch). Two samples of the
+  run above sagged the chosen gate to 2.15 and 2.89 V.
 - Close to either turning level the chosen gate sags before the latch turns, by up to 0.3 V (tt,
   1.62 V rail, first sizing), while the comparator output rises slowly enough to half turn on its
   pull-down. The gate row is therefore read with range18 at 0 V and at the rail, and the pair
