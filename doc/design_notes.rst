@@ -1541,7 +1541,48 @@ to 3.6 V, and the rail current the largest of the five rails.
      - Pairs, fewest and most
      - Rail current (uA)
      - Chosen gate (V)
-CROSSING_ROWS
+   * - tt
+     - 0.242
+     - 0.302
+     - 1, 1
+     - 0.87
+     - 3.30
+   * - slow
+     - 0.277
+     - 0.339
+     - 1, 1
+     - 1.22
+     - 3.60
+   * - fast
+     - 0.213
+     - 0.276
+     - 1, 1
+     - 0.65
+     - 3.00
+   * - cold_high
+     - 0.214
+     - 0.283
+     - 1, 1
+     - 0.68
+     - 3.00
+   * - hot_low
+     - 0.262
+     - 0.326
+     - 1, 1
+     - 1.00
+     - 3.60
+   * - slow_mos_fast_passives
+     - 0.215
+     - 0.282
+     - 1, 1
+     - 0.68
+     - 3.00
+   * - fast_mos_slow_passives
+     - 0.261
+     - 0.326
+     - 1, 1
+     - 1.00
+     - 3.60
 
 The smallest take margin is 0.15 V (fast, 3.6 V rail), so range18 driven from the rail through a
 drop of less than 0.15 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
@@ -1554,8 +1595,8 @@ With the rail sagged to 2.0 V, every one of the 40 decisions read below with ran
 corner.
 
 On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range, takes the 1.8 V range
-once the rail passes 0.98 V (tt; 1.15 V at slow, 0.80 V at fast), where range18 stands above the
-rail, and takes the 3.3 V range back at 1.51 V (tt; 1.54 V at slow, 1.49 V at fast). It keeps the
+once the rail passes 0.98 V (tt; 0.80 to 1.15 V at the other corners and crossings), where range18
+stands above the rail, and takes the 3.3 V range back at 1.51 V (tt; 1.47 to 1.54 V elsewhere). It keeps the
 3.3 V range to the end of the ramp. The 1.8 V range is thus held only while the rail is below its
 own 1.62 V trip, where reset is asserted in either range.
 
@@ -1567,7 +1608,8 @@ errors in the table of "Replica string" (0.23 / 0.31 and -1.41 / -1.33 mV) were 
 circuits and differ by the same amount before and after this change. ``signoff sim
 benches/blocks.toml divider_collapse --corner tt`` (``build/runs/final_collapse``) gave -607.1 and
 -619.7 mV 100 ns into the collapse, -600.0 mV after 4 us and chosen gates at 3.3 V, as recorded
-under "Results" of the block benches. In the same ``final_a2`` run the power bench gave 18.06 uW
+under "Results" of the block benches, and at the crossings the chosen gates stayed at vrst within
+0.2 mV with vtap at least 587 mV below vrefc. In the same ``final_a2`` run the power bench gave 18.06 uW
 (vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW, so the range stage costs about 0.58 uA from
 the rail and 0.41 uA from vrst with range18 at 0 V, and powerup_vrst and powerup_vrst_live had no
 misses.
