@@ -1614,6 +1614,11 @@ under "Results" of the block benches, and at the crossings the chosen gates stay
 the rail and 0.41 uA from vrst with range18 at 0 V, and powerup_vrst and powerup_vrst_live had no
 misses.
 
+``signoff sim benches/blocks.toml divider_static divider_step divider_kickback --corner tt``
+(``build/runs/final_divider``) gave trips of 2.9003 V and 1.6188 V, step crossings of 8.99, 4.99,
+8.01 and 5.22 ns and kickback residues of -0.009 and 0.103 mV, all as recorded before, and 15.48 uW
+from the rail at 3.3 V against 13.59 uW.
+
 Mismatch was run once, ``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30``
 (``build/runs/sweep_mc2``, on the circuit before the 1 fF wire estimates of the bias stack were
 added). All 30 samples kept their take margin within 0.216 to 0.263 V and their hold margin within
