@@ -42,14 +42,14 @@ xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * With vrst down, pin_high and rail_high float up from the copies' leakage and the lockout picks
 * one at random, so the pull-downs draw through a copy of the reference, which rises with the
 * sinks that settle those outputs first.
-xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a switch beside xenable33 with 1.2 V on its gate
+xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch in series with xenable33, fully on from 1.2 V of pin_high
 xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 3 uA against the latch pmos's 1 uA
 xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
 xenable18 enable18 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to xenable33
 xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
 xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
-xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
-xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the low side against leakage only
+xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchn33
 * vrst rising with the rail down lifts sel33 and holds sel18, so the 3.3 V range, the higher
 * trip, is the state at power-up
 xpowerup33 vrst sel33 cap_cmim w=2.6u l=2.6u $ 10 fF, about the gate load of each side
