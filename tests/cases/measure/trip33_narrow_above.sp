@@ -1,0 +1,11 @@
+trip search against an ideal core whose trip lies 40 mV above nominal, beyond the narrow fast bracket
+.param nominal=2.90 range18=0 span=0.12 offset=8.3m slow_shift=0
+.include stand_ins.inc
+.param slow_search=1
+.include ../../../benches/trip_core.inc
+.control
+set decision_node = below
+.endc
+.include ../../../benches/trip_search.inc
+.include ../../../benches/trip_print.inc
+.end
