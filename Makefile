@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/lawful_rail*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -10,7 +11,7 @@ export TMPDIR := /tmp
 
 all: logic layout
 
-logic: build/logic/bod_debounce.spice
+logic: build/logic/bod_debounce.spice build/logic/bod_debounce_digital.spice
 
 build/logic/bod_debounce.json: rtl/bod_debounce.sv flow/synth.tcl
 	mkdir -p build/logic
@@ -18,6 +19,9 @@ build/logic/bod_debounce.json: rtl/bod_debounce.sv flow/synth.tcl
 
 build/logic/bod_debounce.spice: build/logic/bod_debounce.json flow/spice_netlist.tcl $(KIT_CELLS)
 	tclsh flow/spice_netlist.tcl $< $(KIT_CELLS) $@
+
+build/logic/bod_debounce_digital.spice: build/logic/bod_debounce.json flow/digital_netlist.tcl $(KIT_CELLS) $(KIT_LIBERTY)
+	tclsh flow/digital_netlist.tcl $< $(KIT_CELLS) $(KIT_LIBERTY) $@
 
 demo: all
 	signoff sim signoff/lawful_rail.toml function --corner tt

@@ -82,7 +82,10 @@ set fast_fails = "$&fails"
 setplot const
 destroy all
 
-* slow mode: supplies up, release, one dip and its recovery
+* slow mode: supplies up, release, one dip and its recovery. The circuit is reloaded first, because
+* XSPICE gates kept their state from the first transient and the debounce never released in the
+* second
+reset
 alter @vrst[pwl] = [ 0 $&vrst_value 50u $&vrst_value ]
 alter @vdd[pwl] = [ 0 $&vdd_value 50u $&vdd_value ]
 alter @vpor[pwl] = [ 0 0 0.5u 0 0.51u $&vdd_value 50u $&vdd_value ]

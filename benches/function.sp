@@ -1,6 +1,7 @@
 whole monitor through power-up, dips, collapses, a range change and loss of the core supply
 .param range18=0 period=100n
 .include ../circuits/bod_monitor.spice
-.include ../build/logic/bod_debounce.spice
+* the debounce block's inner cells as digital gates, por_n low whenever vdd is below its corner
+.include ../build/logic/bod_debounce_digital.spice
 .include function.inc
 .end

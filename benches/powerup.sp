@@ -1,7 +1,9 @@
 whole monitor through the supply orders other than vrst, rail, vdd
 .param range18=0 period=100n
 .include ../circuits/bod_monitor.spice
-.include ../build/logic/bod_debounce.spice
+* the debounce block's inner cells as digital gates: por_n stays low until vdd has been at its
+* corner for 0.5 us in every case (design notes, "Debounce logic as digital gates")
+.include ../build/logic/bod_debounce_digital.spice
 
 * cases: five orders of vrst, vdd and the rail, then vrst rising over 10 us with vdd and the
 * rail up, once before por_n rises and once after release

@@ -1,7 +1,9 @@
 whole monitor with vdd ramping over 100 us after vrst and the rail, slow mode
 .param range18=0 period=1u
 .include ../circuits/bod_monitor.spice
-.include ../build/logic/bod_debounce.spice
+* the debounce block's inner cells as digital gates: por_n stays low until vdd has been at its
+* corner for 0.5 us (design notes, "Debounce logic as digital gates")
+.include ../build/logic/bod_debounce_digital.spice
 
 .control
 * one case; vectors of two because ngspice cannot index a vector of one
