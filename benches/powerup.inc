@@ -62,6 +62,9 @@ while case_index lt case_count
   let half_period = period / 2 - 0.5n
   let por_edge = por_time + 10n
 
+  * each case starts from a freshly read circuit, since XSPICE gates keep their state from one
+  * transient to the next
+  reset
   alter @vrst[pwl] = [ 0 0 $&vrst_start 0 $&vrst_end $&vrst_value ]
   alter @vdd[pwl] = [ 0 0 $&vdd_start 0 $&vdd_end $&vdd_value ]
   alter @vmon[pwl] = [ 0 0 $&vmon_start 0 $&vmon_end 3.3 ]

@@ -1,11 +1,13 @@
-# writes the mapped Yosys netlist as ngspice XSPICE digital primitives, keeping as kit transistors
-# every cell that reads below or brownout or drives brownout, so that the SR latch, the shifter and
-# the por gating drive their real loads; delays and pin loads come from the kit's Liberty
+# writes the mapped Yosys netlist as ngspice XSPICE digital gates, keeping as kit transistors every
+# cell that reads clk, below or brownout or drives brownout; the pins that the gates stand for load
+# each boundary net as the kit's capacitance, from the Liberty like the gates' delays
 package require json
 
 lassign $argv json_file cell_spice liberty_file out_file
 
 set kept_ports {clk below brownout}
+
+# inv_1, nand2_1 and nor2_1 tied input to output sit at 0.50 to 0.52 of vdd at tt, slow and fast
 set switching_fraction 0.5
 
 proc read_file {path} {
@@ -259,7 +261,6 @@ lappend lines ""
 
 # cells
 set count 0
-set gate_count 0
 foreach cell $cells {
     lassign $cell type pins kept
     incr count
