@@ -9,10 +9,9 @@
 .control
 setplot const
 
-* The fast search first bisects a bracket a quarter as wide as its full one, and the slow search
-* one half as wide, on the same grid of levels, so a trip inside gets the same figure from two
-* transients fewer in fast mode and one fewer in slow mode. A trip in an edge step
-* of a narrow bracket has that edge tried once, and a trip beyond it gets the full search.
+* each search first bisects a narrow bracket on the grid of its full one, so a trip inside gets the
+* same figure from fewer transients; an edge of the narrow bracket that never moved is tried once,
+* and a trip beyond it gets the full search
 * phases: 0 fast bisection, 5 a check of the narrow fast bracket's edge, 3 slow bisection, 1 and 2
 * a check of the slow bracket's top or bottom
 let phase = 0

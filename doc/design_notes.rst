@@ -1456,3 +1456,250 @@ came later and won, so the power row measured the monitor with its 10 MHz clock.
 ``slow mode`` was not what ran, though the 25 uW limit was met (19.90 uW at tt in the CI runs of
 commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include. The clock frequency
 is not printed by the bench, and no test checks it.
+
+Lighter sign-off benches
+------------------------
+
+The spec group of ``signoff run signoff/lawful_rail.toml`` took 316 core-minutes in the CI run of
+commit 8f67a06 (see "Bench run times"). Two changes cut it: the trip search bisects a narrow bracket
+first, and the benches of the whole monitor that do not judge the logic's own supply run the
+debounce block's inner cells as XSPICE digital gates. Every window that the specification names is
+unchanged (30 samples at each corner for the trip rows, 200 fast-mode cycles for ripple).
+
+Trip search on a narrow bracket
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fast-mode search first bisects a bracket of a quarter of its span (±30 mV in the 3.3 V range,
+±20 mV in the 1.8 V range) six times, and the slow-mode search a bracket of ±1.5 mV about the
+fast-mode trip four times. Both brackets lie on the grid of the full searches (0.9375 mV and
+0.625 mV in fast mode, 0.1875 mV in slow mode), and every transient is an independent simulation
+from its own operating point, so a trip inside a narrow bracket meets exactly the decisions of the
+full search and gets the same figure from two transients fewer in fast mode and one fewer in slow
+mode. A narrow bracket whose bottom or top never moved has that end tried once. If the end holds,
+the trip lies in the edge step and the figure is the same again. If not, the full search runs: in
+fast mode from its second level on, since its first level is the nominal trip already tried, and in
+slow mode from the start, with its own end checks and widening. A fast-mode trip outside the full
+span prints no figure, as before, and now skips the slow-mode search. A trip run takes 10
+transients in place of 13 when both trips lie inside their narrow brackets. Over samples 1 to 10 of
+trip33 and trip18 at tt, the slow-mode trips lay between 0.84 mV below and 1.03 mV above the
+fast-mode figure, inside the ±1.5 mV bracket.
+
+Each transient now ends 0.2 ns after its second sample, at the start of the falling clock edge, in
+place of a tenth of a period later. The step control up to that point does not depend on the stop
+time (the step cap is given), so the decisions are unchanged, and the falling edge, which took
+about 75 of the 1000 to 1300 time points of a fast-mode transient, is no longer simulated.
+
+Known-answer cases on the ideal core cover a trip 40 mV above and below nominal, beyond the narrow
+fast bracket (``trip33_narrow_above.sp``, ``trip33_narrow_below.sp``), a trip in the narrow fast
+bracket's top step (``trip33_narrow_edge.sp``) and a slow-mode trip in the narrow slow bracket's top
+step (``trip33_slow_edge.sp``). Each of these and of the earlier trip cases printed the same figures
+with the former search. The cases beyond the first slow bracket (``trip33_slow_up.sp``,
+``trip33_slow_down.sp``) now take 22 transients in place of 19.
+
+Debounce logic as digital gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``flow/digital_netlist.tcl`` writes ``build/logic/bod_debounce_digital.spice`` from the same Yosys
+netlist as the transistor form. It defines ``bod_debounce`` with the same ports, so a bench selects
+the form by the file that it includes (``benches/monitor_digital.inc`` in place of
+``monitor.inc``). Every kit cell that reads ``clk``, ``below`` or ``brownout``, or drives
+``brownout``, stays as the kit's transistors: the five clock inverters, the nand3b, a22oi and xor2
+on ``below`` and the inverter that drives ``brownout``, 38 of the block's 264 transistors. So the SR
+latch, the shifter and the clock see their real loads, and the edges that leave the block are
+transistor edges. The other cells, the five flip-flops among them, are XSPICE gates. The
+flip-flops' RESET_B pins, which the por gating drives, load ``por_gated`` as a kit ``cparasitic``
+of their Liberty capacitance (25.4 fF), and every other net that crosses from transistors to gates
+carries the Liberty capacitance of the pins that the gates stand for.
+
+The delays are the typical Liberty's at each net's load, for the fastest input slew. A flip-flop
+takes its CLK to Q rise and fall delays. A combinational gate takes the mean of its rise and fall
+delays for both edges, because XSPICE delays are transport delays (see "XSPICE gate left high by a
+glitch"). The bridges switch at half of the corner's vdd. The kit's inv_1, nand2_1 and nor2_1, with
+input tied to output, sit at 0.50 to 0.52 of vdd at tt, slow and fast. The digital-to-analog
+bridges drive 0 or the corner's vdd with the Liberty output transition.
+
+The gates hold their logic at any vdd, so the form is used only where por_n holds the block in reset
+whenever vdd is below its corner value: function (por_n falls with vdd at 25.2 us), collapse and
+response (vdd constant), powerup and powerup_ramp (por_n rises 0.5 us after vdd is up in every
+case) and powerup_vrst_live (vdd up at 1.2 us, por_n at 1.7 us, vrst from 3.5 us). While the block
+is in reset, every gate output that reaches a transistor is low, as the flip-flops' outputs are in
+the transistor form once vdd can drive them, and below about 0.8 V the shifter's vdd detector holds
+reset_n low in either form. The ripple benches, which judge the logic's own supply and release reset
+through the standard cells, the power bench, which judges vdd power, and powerup_vrst, whose vrst
+ramp overlaps the vdd ramp and which the planted detector fault aims at, keep the transistors.
+
+On the debounce block alone at tt, with the sign-off options and ideal stimuli, the two forms
+released at 2.850568 and 2.850579 us and asserted at 3.650559 and 3.650566 us, 11 ps and 7 ps apart,
+and a single decision below asserted neither.
+
+XSPICE gate left high by a glitch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first digital form released reset four clock periods early. When count_0 and count_1 changed
+at one clock edge, their xnor glitched for 8 ps, and the nor3 behind it scheduled a rise with its
+80 ps rise delay and then a fall with its 29 ps fall delay. XSPICE delays are transport delays, so
+the fall arrived first and the rise after it, and the nor3 stayed high. Each combinational gate now
+takes one delay, the mean of its rise and fall delays, so a glitch's edges keep their order.
+
+A second cut read ``clk`` through a bridge into digital clock inverters. The bridge only sees the
+analog time points, and at the clock's 0.5 ns ramp the first point past the threshold came up to
+0.25 ns late, so the block switched 0.28 ns after the transistor form. With the clock inverters
+kept as transistors their own edges set fine time points, and the two forms agree within 11 ps.
+
+Debounce stayed in reset in a second transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the digital form, the slow-mode part of the function bench, a second ``tran`` after ``alter``
+of the sources, never released reset (two misses at tt), while the slow-mode part alone and the
+block alone with two transients released on time. The XSPICE state left from the first transient,
+which ends with vdd collapsed, is the likely cause, but it was not traced further. The bench now calls
+``reset`` before the slow-mode ``alter`` lines, so the second transient starts from a freshly read
+circuit, and it released on time (``fails = 0`` at tt). The operating point of the second transient
+is now found from scratch in either form, where before it started from the first transient's last
+solution.
+
+Time points added by XSPICE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One case of the collapse bench at tt took 5748 time points with the transistor logic and 8663 with
+the digital form, most of the increase within 2.5 ns of the clock edges. The transistor deck with one
+added XSPICE bridge, on a constant node and so never switching, took 9934 points, so the presence of an
+event-driven instance alone costs the extra points. Where inside ngspice they arise was not traced. Equal
+flip-flop delays with 1 ps gates, 100 ps bridge delays or no load capacitors changed the count by at
+most 6%. The digital form still takes less than half the
+time of the transistor form, because each point costs about a third as much.
+
+Run times and figures after the changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each pair below ran the deck before the changes (commit c97c605) and after them through ``signoff
+sim signoff/lawful_rail.toml BENCH --corner C -j 1`` on this machine, each simulation on one thread,
+with two other runs of the same set and simulations of other work on the machine at the same time,
+so the minutes are longer than in CI and only their ratio is carried over. Runs are in
+``build/runs`` (``base_*`` before, ``new_*`` and ``fin/*`` after). The trip ratio is the mean time
+of samples 2 to 5 of trip33 and trip18 at slow and fast (``--samples 5``), where before and after
+ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (min)
+     - After (min)
+     - Ratio
+     - CI core-minutes before (table above)
+     - Extrapolated core-minutes after
+   * - trip33, trip18, one sample
+     - 1.25
+     - 0.92
+     - 0.74
+     - 107.1
+     - 79.3
+   * - ripple33 at tt (ripple18 taken alike)
+     - 17.1
+     - 15.0
+     - 0.88
+     - 66.5
+     - 58.5
+   * - function at tt
+     - 15.1
+     - 7.4
+     - 0.49
+     - 34.0
+     - 16.7
+   * - collapse at tt
+     - 12.4
+     - 6.1
+     - 0.49
+     - 30.1
+     - 14.7
+   * - response at tt
+     - 7.8
+     - 3.4
+     - 0.44
+     - 18.8
+     - 8.3
+   * - powerup at tt
+     - 7.3
+     - 4.0
+     - 0.55
+     - 19.4
+     - 10.7
+   * - powerup_ramp at tt
+     - 7.2
+     - 3.7
+     - 0.52
+     - 19.9
+     - 10.3
+   * - powerup_vrst_live at tt
+     - 2.1
+     - 1.5
+     - 0.70
+     - 6.1
+     - 4.3
+   * - power, powerup_vrst, decision, model, flow, divider (unchanged)
+     - 
+     - 
+     - 1
+     - 18.2
+     - 18.2
+   * - spec group
+     - 
+     - 
+     - 
+     - 320 (316 measured)
+     - 221
+
+The extrapolated spec group is about 221 core-minutes, 31% less than before but above the 175 that
+the planned benches need to stay under 200. The CI run gives the final figure. Of what remains, the
+trip rows take 79 and the ripple rows 59 core-minutes, and both keep every transistor. The digital
+form of the logic would save about another 30 core-minutes if its benches took the time points of
+the transistor form (see "Time points added by XSPICE").
+
+The figures did not move. Over samples 1 to 10 at tt and 1 to 5 at slow and fast, every trip33 and
+trip18 figure, fast and slow mode, was exactly the one of the former search. Each changed bench ran
+at tt, slow and fast once after the changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Before, tt
+   * - ripple33, ripple18 false resets
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0 (ripple33 rail 2.9177 V in both)
+   * - function fails
+     - 0
+     - 0
+     - 0
+     - 0
+   * - collapse misses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - response reset_ns, worst of four (late cases)
+     - 255.957 (4)
+     - 256.266 (4)
+     - 256.078 (4)
+     - 255.946 (4)
+   * - powerup, powerup_ramp misses
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - powerup_vrst_live misses
+     - 0
+     - 0
+     - 0
+     - 0
+
+The response figures of the CI run of commit 8f67a06 were 255.95, 256.38 and 256.02 ns. In the
+powerup and powerup_ramp runs at tt, the highest reset_n above a tenth of vrst in each case's window
+moved by at most 0.5 mV (for example -85.7 against -86.2 mV in the fourth supply order), and every
+release came at the same check.

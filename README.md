@@ -52,7 +52,11 @@ Every figure below is from the CI run on a clean clone of commit 8f67a06 (`.ci/r
 HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`). Every analog bench simulates bod_core extracted from its layout
 (capacitance only) and the rest of the monitor as schematic with wire estimates, the logic as the
 kit's standard-cell transistors. The trip rows give the mean minus and plus three standard
-deviations of 30 fixed-seed mismatch samples at each corner. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
+deviations of 30 fixed-seed mismatch samples at each corner. Since that run, the function, collapse,
+response, powerup, powerup_ramp and powerup_vrst_live benches run the debounce block's inner cells
+as XSPICE digital gates around its transistor boundary cells, and the trip search bisects a narrow
+bracket first (design notes, "Lighter sign-off benches"). The ripple, power and powerup_vrst
+benches keep the logic's transistors. Corners: tt (1.2 V, 27 C, vrst 3.3 V),
 slow (ss, 1.08 V, -40 C, vrst 3.6 V, wcs passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs
 passives).
 
@@ -121,7 +125,7 @@ The datasheet is `doc/datasheet.rst`.
 | rtl/ | `bod_debounce.sv` |
 | model/ | `bod_monitor_model.sv`, the real-number model of the whole monitor |
 | tb/ | SystemVerilog testbenches of the model and the debounce logic, and the model's records |
-| flow/ | Yosys synthesis onto the kit's standard cells and the script that writes their SPICE netlist; the stock OpenROAD flow's script, configuration and SDC for the debounce logic |
+| flow/ | Yosys synthesis onto the kit's standard cells, the scripts that write their SPICE netlist and their XSPICE digital form; the stock OpenROAD flow's script, configuration and SDC for the debounce logic |
 | benches/ | the sign-off decks, the model bench, the logic bench, the block benches and their configuration `blocks.toml` |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | measurement test cases, model and flow report tests, rule tests and planted faults |
