@@ -1576,7 +1576,7 @@ Each pair below ran the deck before the changes (commit c97c605) and after them 
 sim signoff/lawful_rail.toml BENCH --corner C -j 1`` on this machine, each simulation on one thread,
 with two other runs of the same set and simulations of other work on the machine at the same time,
 so the minutes are longer than in CI and only their ratio is carried over. Runs are in
-``build/runs`` (``base_*`` before, ``new_*`` and ``fin/*`` after). The trip ratio is the mean time
+``build/runs`` (``base_*`` and ``fin/base_*`` before, ``new_*`` and the rest of ``fin`` after). The trip ratio is the mean time
 of samples 2 to 5 of trip33 and trip18 at slow and fast (``--samples 5``), where before and after
 ran side by side.
 
@@ -1603,10 +1603,10 @@ ran side by side.
      - 58.5
    * - function at tt
      - 15.1
-     - 7.4
-     - 0.49
+     - 7.3
+     - 0.48
      - 34.0
-     - 16.7
+     - 16.5
    * - collapse at tt
      - 12.4
      - 6.1
@@ -1702,4 +1702,6 @@ at tt, slow and fast once after the changes:
 The response figures of the CI run of commit 8f67a06 were 255.95, 256.38 and 256.02 ns. In the
 powerup and powerup_ramp runs at tt, the highest reset_n above a tenth of vrst in each case's window
 moved by at most 0.5 mV (for example -85.7 against -86.2 mV in the fourth supply order), and every
-release came at the same check.
+release came at the same check. powerup_vrst, which keeps the transistors but now reads its circuit afresh
+before its one case, missed nothing at tt, and with the planted detector fault applied it missed one
+release at tt and at slow (``build/runs/fault_vrst``, ``fault_vrst_slow``).
