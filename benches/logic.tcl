@@ -9,6 +9,7 @@ set model_parameters {
     +bod_tap_tau_ns=40
     +bod_shifter_ns=3
     +bod_vdd_trip_v=0.9
+    +bod_vrst_trip_v=1.7
 }
 
 set testbenches {

@@ -12,12 +12,6 @@ module bod_monitor_model (
   input  real  vrst
 );
 
-  // vrst detector trip
-  // Four equal diodes halve vrst onto the sense gate, so the detector trips at two hv thresholds.
-  // 1.71 V is its typical trip from the DC sweep in the design notes, section "Decisions counted
-  // while vrst was absent" (2.26 V at slow, 1.19 V at fast), all below the 3.0 V floor of vrst.
-  localparam real VrstTrip = 1.71;
-
   real ratio33;
   real ratio18;
   real offset_mv;
@@ -25,6 +19,7 @@ module bod_monitor_model (
   real tap_tau_ns;
   real shifter_ns;
   real vdd_trip_v;
+  real vrst_trip_v;
   logic ready = 1'b0;
 
   real tap;
@@ -97,6 +92,7 @@ module bod_monitor_model (
     tap_tau_ns  = plusarg_real("bod_tap_tau_ns");
     shifter_ns  = plusarg_real("bod_shifter_ns");
     vdd_trip_v  = plusarg_real("bod_vdd_trip_v");
+    vrst_trip_v = plusarg_real("bod_vrst_trip_v");
     if (tap_tau_ns < 0.0 || decision_ns < 0.0 || shifter_ns < 0.0)
       $fatal(1, "bod_monitor_model: +bod_tap_tau_ns, +bod_decision_ns and +bod_shifter_ns must not be negative");
 
@@ -119,7 +115,8 @@ module bod_monitor_model (
     if (ready) below <= #(decision_ns) (tap_at($realtime) < vref - vss + offset_mv * 1.0e-3);
 
   // debounce
-  assign vrst_ok   = vrst - vss >= VrstTrip;
+  // The detector has no hysteresis in DC, so one level serves vrst rising and falling.
+  assign vrst_ok   = vrst - vss >= vrst_trip_v;
   assign por_gated = por_n && vrst_ok;
 
   bod_debounce debounce (
