@@ -10,6 +10,7 @@ set model_parameters {
     +bod_shifter_ns=3
     +bod_vdd_trip_v=0.9
     +bod_vrst_trip_v=1.7
+    +bod_vref_level_v=0.45
 }
 
 set testbenches {

@@ -71,20 +71,20 @@ append core ".include [file join $root benches decision.inc]\n.end\n"
 set shifter [deck_head "model parameters: level shifter delay and vdd detector trip"]
 append shifter ".include [file join $root benches model_shifter.inc]\n.end\n"
 
-# vrst detector trip, from the detector's own bench with its includes replaced by the netlist
-proc detector_deck {} {
+# vrst detector trip and vref detector level, from each detector's own bench with its include of
+# the circuit replaced by the netlist
+proc detector_deck {name} {
     global root
-    set channel [open [file join $root benches vrst_detector.sp] r]
+    set channel [open [file join $root benches $name.sp] r]
     set lines [lrange [split [read $channel] \n] 1 end]
     close $channel
-    set text [deck_head "model parameters: vrst detector trip"]
+    set text [deck_head "model parameters: $name"]
     foreach line $lines {
         if {[string match -nocase ".include*" $line]} {
-            set name [lindex $line 1]
-            if {[file tail $name] ne "vrst_detector.inc"} {
+            if {[file tail [lindex $line 1]] ne "$name.inc"} {
                 continue
             }
-            set line ".include [file join $root benches vrst_detector.inc]"
+            set line ".include [file join $root benches $name.inc]"
         }
         append text $line \n
     }
@@ -145,14 +145,16 @@ if {[catch {
     set shifter_release_ns [one_figure $figures shifter_release_ns shifter]
     set vdd_trip_v [one_figure $figures vdd_trip_v shifter]
 
-    set vrst_trip_v [one_figure [simulate detector [detector_deck]] rise_v detector]
+    set vrst_trip_v [one_figure [simulate vrst_detector [detector_deck vrst_detector]] rise_v vrst_detector]
+    set vref_level_v [one_figure [simulate vref_detector [detector_deck vref_detector]] rise_v vref_detector]
 
     set trip33 [one_figure [simulate trip33 [trip_deck 0 2.90]] trip_fast_v trip33]
     set trip18 [one_figure [simulate trip18 [trip_deck 1 1.62]] trip_fast_v trip18]
 
     set arguments [list +bod_ratio33=$ratio33 +bod_ratio18=$ratio18 +bod_offset_mv=$offset_mv \
         +bod_decision_ns=$decision_ns +bod_tap_tau_ns=$tap_tau_ns +bod_shifter_ns=$shifter_ns \
-        +bod_vdd_trip_v=$vdd_trip_v +bod_vrst_trip_v=$vrst_trip_v]
+        +bod_vdd_trip_v=$vdd_trip_v +bod_vrst_trip_v=$vrst_trip_v \
+        +bod_vref_level_v=$vref_level_v]
     set channel [open [file join $work params.args] w]
     puts $channel [join $arguments \n]
     close $channel
@@ -171,7 +173,7 @@ if {[catch {
 
 foreach {name value} [list ratio33 $ratio33 ratio18 $ratio18 offset_mv $offset_mv \
         decision_ns $decision_ns tap_tau_ns $tap_tau_ns tap_lag33_ns $tap_lag33_ns tap_lag18_ns $tap_lag18_ns \
-        shifter_ns $shifter_ns shifter_release_ns $shifter_release_ns vdd_trip_v $vdd_trip_v vrst_trip_v $vrst_trip_v \
+        shifter_ns $shifter_ns shifter_release_ns $shifter_release_ns vdd_trip_v $vdd_trip_v vrst_trip_v $vrst_trip_v vref_level_v $vref_level_v \
         trip33_v $trip33 trip33_model_v $model33 trip18_v $trip18 trip18_model_v $model18] {
     puts "$name = $value"
 }

@@ -6,8 +6,8 @@ rrstsource rstsource vrst 10
 vddsource vdd 0 {vdd}
 
 xdetector vrst vrst_ok vdd 0 bod_vrst_detector
-* por input of the debounce reset, as in bod_monitor
-xporgate por_gated vdd vrst_ok vdd 0 sg13g2_and2_1
+* reset input of the debounce, as in bod_monitor, with por_n and vref_ok high
+xporgate por_gated vdd vrst_ok vdd vdd 0 sg13g2_and3_1
 xwirepor por_gated 0 cparasitic c=2f
 
 * Copy of a tap switch with the tap at the trip's 0.6 V and its gate on vrst, as the range latch

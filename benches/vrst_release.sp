@@ -1,5 +1,6 @@
 vrst detector, por gate, debounce and core with vrst held 30 mV either side of the detector trip
 .include ../circuits/bod_vrst_detector.spice
+.include ../circuits/bod_vref_detector.spice
 .include ../circuits/bod_core.spice
 .include ../build/logic/bod_debounce.spice
 
@@ -23,7 +24,8 @@ xclock clk clk_in vdd 0 sg13g2_buf_4
 xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
 xdebounce clk por_gated below brownout vdd 0 bod_debounce
 xdetector vrst vrst_ok vdd 0 bod_vrst_detector
-xporgate por_gated por_n vrst_ok vdd 0 sg13g2_and2_1
+xvref vrefc vref_ok vdd 0 bod_vref_detector
+xporgate por_gated por_n vrst_ok vref_ok vdd 0 sg13g2_and3_1
 cload reset_n 0 1p
 
 * wire loads, as in bod_monitor

@@ -7,7 +7,11 @@ xdebounce clk por_gated below brownout vdd vss bod_debounce
 * The tap switches take their gate drive from vrst, so with vrst absent the comparator reads two
 * floating nodes. The debounce is held in reset until vrst can drive them.
 xvrst vrst vrst_ok vdd vss bod_vrst_detector
-xporgate por_gated por_n vrst_ok vdd vss sg13g2_and2_1
+
+* With vref low every decision reads above, so the debounce is also held in reset while vref is
+* absent or far low.
+xvref vref vref_ok vdd vss bod_vref_detector
+xporgate por_gated por_n vrst_ok vref_ok vdd vss sg13g2_and3_1
 
 * wire loads
 xwire_below below vss cparasitic c=5f

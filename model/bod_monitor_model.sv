@@ -20,6 +20,7 @@ module bod_monitor_model (
   real shifter_ns;
   real vdd_trip_v;
   real vrst_trip_v;
+  real vref_level_v;
   logic ready = 1'b0;
 
   real tap;
@@ -30,6 +31,7 @@ module bod_monitor_model (
   logic brownout;
   logic por_gated;
   logic vrst_ok;
+  logic vref_ok;
   logic vdd_ok;
   logic shifted;
 
@@ -93,6 +95,7 @@ module bod_monitor_model (
     shifter_ns  = plusarg_real("bod_shifter_ns");
     vdd_trip_v  = plusarg_real("bod_vdd_trip_v");
     vrst_trip_v = plusarg_real("bod_vrst_trip_v");
+    vref_level_v = plusarg_real("bod_vref_level_v");
     if (tap_tau_ns < 0.0 || decision_ns < 0.0 || shifter_ns < 0.0)
       $fatal(1, "bod_monitor_model: +bod_tap_tau_ns, +bod_decision_ns and +bod_shifter_ns must not be negative");
 
@@ -115,9 +118,10 @@ module bod_monitor_model (
     if (ready) below <= #(decision_ns) (tap_at($realtime) < vref - vss + offset_mv * 1.0e-3);
 
   // debounce
-  // The detector has no hysteresis in DC, so one level serves vrst rising and falling.
+  // Neither detector has hysteresis in DC, so one level serves each input rising and falling.
   assign vrst_ok   = vrst - vss >= vrst_trip_v;
-  assign por_gated = por_n && vrst_ok;
+  assign vref_ok   = vref - vss >= vref_level_v;
+  assign por_gated = por_n && vrst_ok && vref_ok;
 
   bod_debounce debounce (
     .clk     (clk),

@@ -98,7 +98,7 @@ run_logged [file join $work trip.compile.log] iverilog -g2012 -o $trip_image tb/
     model/bod_monitor_model.sv rtl/bod_debounce.sv
 
 set base_parameters [dict create bod_ratio33 0.2 bod_ratio18 0.375 bod_offset_mv 0 \
-    bod_decision_ns 2.6 bod_tap_tau_ns 40 bod_shifter_ns 3 bod_vdd_trip_v 0.9 bod_vrst_trip_v 1.7]
+    bod_decision_ns 2.6 bod_tap_tau_ns 40 bod_shifter_ns 3 bod_vdd_trip_v 0.9 bod_vrst_trip_v 1.7 bod_vref_level_v 0.45]
 
 # exit status and output of one search
 proc trip_run {parameters search} {
