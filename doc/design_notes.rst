@@ -1268,10 +1268,10 @@ the selected ratio times the rail through a first-order lag, integrated exactly 
 each rising clock edge the comparator decides whether the tap lies below vref plus the core's
 offset, and ``below`` takes that decision after the decision delay. The debounce is
 ``rtl/bod_debounce.sv`` itself. reset_n follows brownout through the shifter delay, and is low
-while vdd is below the shifter's detector trip or vrst is below the vrst detector's trip. The vrst
-trip is fixed at 1.71 V, its typical value in "Decisions counted while vrst was absent", because
-every corner puts it far below the 3.0 V floor of vrst. The parameters are plusargs, and a missing
-or non-numeric one stops the simulation with its name.
+while vdd is below the shifter's detector trip or vrst is below the vrst detector's trip. The
+debounce block is held in reset while vrst is below that trip or vref is below the vref detector's
+level. The parameters are plusargs, and a missing or non-numeric one stops the simulation with its
+name.
 
 .. list-table::
    :header-rows: 1
@@ -1297,6 +1297,12 @@ or non-numeric one stops the simulation with its name.
    * - ``+bod_vdd_trip_v``
      - vdd below which reset_n is low
      - bod_core with vdd falling at 20 mV/us
+   * - ``+bod_vrst_trip_v``
+     - vrst below which the debounce block is reset and reset_n is low
+     - the vrst detector's own bench, rising DC level
+   * - ``+bod_vref_level_v``
+     - vref below which the debounce block is reset
+     - the vref detector's own bench, rising DC level
 
 The model bench (``benches/model.tcl``, run by the sign-off command at tt) makes these block
 simulations on the extracted core and the schematic divider, runs the trip search of
@@ -1456,3 +1462,317 @@ came later and won, so the power row measured the monitor with its 10 MHz clock.
 ``slow mode`` was not what ran, though the 25 uW limit was met (19.90 uW at tt in the CI runs of
 commits 9c71fb2 and f4c9c51). The slow-mode period is now set after the include. The clock frequency
 is not printed by the bench, and no test checks it.
+
+vrst detector levels
+--------------------
+
+The vrst detector's levels were recorded only as a DC sweep of the first cut ("Decisions counted
+while vrst was absent"), with no bench behind them. Its rising level lies between 1.15 and 2.28 V,
+so on a slow vrst ramp the debounce block starts counting, and reset_n can be released, while vrst
+is still far below its 3.0 V floor. This is intended: the detector only has to ensure that the tap
+switches conduct before decisions are counted, and the reset domain must hold its own logic in reset
+until vrst is valid.
+
+The detector now has a block bench of its own (``benches/vrst_detector.sp``, in both
+``signoff/lawful_rail.toml`` and ``benches/blocks.toml``). It loads ``vrst_ok`` with the input of the
+reset gate, as in the monitor, and sweeps vrst in DC up to the corner's vrst and back down. A copy of
+a tap switch with its source at 0.6 V and its gate on vrst gives the level at which a switch turns on,
+taken as 1 Mohm with 5 mV across it. With 1 Mohm in series with the tap's 135 kohm and 0.2 pF, the
+tap settles to 0.1% within the sixteen fast-mode decisions that precede a release. The same deck
+ramps vrst up and down over 2 ms each way and reads the levels again.
+
+Three rows of the project's own hold at every corner: both DC levels at most 2.7 V (10% below the
+lowest vrst, so a 10% dip of vrst at 3.0 V never resets the debounce block), and the rising level
+above the switch's turn-on. The figures below are from ``signoff sim benches/blocks.toml
+vrst_detector --corner tt,slow,fast,cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+-j 1 --out build/runs/det_all`` (with the vref detector's bench) in the clone ``/work/hB``, schematic. The
+vdd current includes the reset gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level, DC (V)
+     - Switch on (V)
+     - Margin (V)
+     - On a 2 ms ramp, rising / falling (V)
+     - vrst current (nA)
+     - vdd current (nA)
+   * - tt
+     - 1.707
+     - 1.257
+     - 0.450
+     - 1.837 / 0.941
+     - 3.5
+     - 96.4
+   * - slow
+     - 2.255
+     - 1.375
+     - 0.880
+     - 2.357 / 0.715
+     - 0.558
+     - 75.8
+   * - fast
+     - 1.193
+     - 1.123
+     - 0.070
+     - 1.234 / 1.137
+     - 13.2
+     - 139.0
+   * - cold_high
+     - 2.280
+     - 1.375
+     - 0.905
+     - 2.372 / 1.151
+     - 0.025
+     - 138.8
+   * - hot_low
+     - 1.146
+     - 1.123
+     - 0.022
+     - 1.200 / 1.065
+     - 43.4
+     - 93.2
+   * - slow_mos_fast_passives
+     - 2.255
+     - 1.375
+     - 0.880
+     - 2.348 / 1.125
+     - 0.025
+     - 75.8
+   * - fast_mos_slow_passives
+     - 1.193
+     - 1.123
+     - 0.070
+     - 1.242 / 1.125
+     - 43.4
+     - 139.0
+
+The DC levels rise and fall at the same vrst, because the detector has no hysteresis. On the ramps
+the falling level is far lower (down to 0.72 V at slow), because near the trip the diode string
+carries only picoamperes and the sense gate follows a falling vrst slowly. A vrst that dips and
+recovers within milliseconds can therefore leave the debounce block unreset. The vdd detector of the
+shifter does not cover this either, since it watches vdd. The margin over the switch is smallest
+where the hv threshold is lowest (22 mV at hot_low, 70 mV at fast), because both levels follow the
+same threshold: the detector trips at two hv thresholds and the switch needs 0.6 V and one.
+
+Release on either side of the trip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/vrst_release.sp`` holds the vrst detector, the reset gate (with the vref detector on a
+0.6 V reference), the debounce block as the kit's cells and bod_core, whose comparator sees the tap
+of a 3.3 V rail (0.683 V) against 0.6 V through 1 kohm each. The divider string is left out, which
+cuts the run to about 4 minutes a corner. The deck first finds the detector's rising level on a DC
+sweep of the same circuit, then holds vrst 30 mV below it and 30 mV above it, each with ``por_n``
+rising at 0.5 us and the clock at 10 MHz. Below, reset_n must stay under a tenth of vrst to 3.5 us;
+above, it must be above 0.9 of vrst at 3.5 us. A level that is not found, or that does not lie above
+the switch's turn-on found on the same sweep, counts as a miss, because a detector that trips there
+lets decisions between unconnected inputs be counted. The row ``vrst_release`` allows no miss.
+
+The figures below are from ``signoff sim signoff/lawful_rail.toml vrst_release --corner tt`` (``--out
+build/runs/b_tt``) and ``--corner slow,fast`` (``--out build/runs/vr2_sf``) in the clone
+``/work/hB``, with the extracted core. A corner took 2.6 to 7.5 minutes on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level found (V)
+     - Switch on (V)
+     - Highest reset_n, 30 mV below (V)
+     - reset_n at 3.5 us, 30 mV above (V)
+     - Misses
+   * - tt
+     - 1.707
+     - 1.257
+     - 1.4e-6
+     - 1.737
+     - 0
+   * - slow
+     - 2.255
+     - 1.375
+     - 1.1e-6
+     - 2.285
+     - 0
+   * - fast
+     - 1.193
+     - 1.123
+     - 2.5e-6
+     - 1.223
+     - 0
+
+The planted fault ``detector_gate_on_vrst.patch`` puts the sense device's gate on vrst itself, so the
+detector trips at one hv threshold.
+It is a [[fault]] of ``signoff/lawful_rail.toml`` against the row ``vrst_release``. In a copy of the
+clone with the patch applied (``signoff sim signoff/lawful_rail.toml vrst_release --corner
+tt,slow,fast -j 1 --out build/runs/fault_vrst``) the level found was 0.587 V at tt, 0.707 V at slow
+and 0.439 V at fast, each below the switch's turn-on, and the row missed with 1, 2 and 1 misses (at
+slow the case above the level was not released either). The existing fault
+``detector_wrong_tap.patch`` stays against ``powerup_vrst``.
+
+Model parameter
+~~~~~~~~~~~~~~~
+
+The real-number model read a typed-in vrst trip of 1.71 V. It now takes ``+bod_vrst_trip_v``, which
+the model bench measures by running the detector's own bench deck on the netlist it simulates and
+taking its rising DC level. In ``signoff sim signoff/lawful_rail.toml model --corner tt --out
+build/runs/model_tt`` the measured level was 1.70732 V, and the model trips stayed 0.707 and 0.703 mV
+above the transistors'.
+
+Reference-loss detector
+-----------------------
+
+The comparator trusts vref. With vref low, the tap lies above it at every decision, so sixteen
+decisions release reset whatever the rail does, also with the rail well below its trip.
+
+``bod_vref_detector`` holds the debounce block in reset while vref is absent or far low. Its output
+``vref_ok`` is the third input of the reset gate, now an ``sg13g2_and3_1`` with ``por_n`` and
+``vrst_ok``, so a reference that never starts or that collapses sets brownout at once. Five long lv
+nmos in series (0.15 um by 100 um in all) with their gates on vref sense it against a load of
+sixteen long lv pmos in series with their gates on vss, and an inverter drives ``vref_ok``. The long
+sense device works near its threshold at the load's current, so the level follows the lv threshold
+and the load current, which rises with vdd. Shorter sense stacks put the level at 0.10 to 0.39 V
+(one device of 4 um) or 0.27 to 0.53 V (two of 20 um with an eight-device load) over tt, slow, fast,
+cold_high and hot_low. The chosen sizes keep the level below 0.59 V at cold_high with 1.32 V on the
+load, and the current below 40 nA.
+
+The block bench ``benches/vref_detector.sp`` feeds vref through 1 kohm, loads ``vref_ok`` with the
+reset gate on its own ammeter, sweeps vref in DC up and down, and then runs 10 us with vref at
+0.59 V and a square ripple of 100 mV peak to peak, 1 ns edges and 50 MHz on vdd. It counts a dip of
+``vref_ok`` or of the gate's output below half vdd from 2 us on. Figures from ``signoff sim
+benches/blocks.toml vrst_detector vref_detector --corner
+tt,slow,fast,cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 1 --out
+build/runs/det_all`` in the clone ``/work/hB``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level, DC (V)
+     - Current from vdd, vref 0.6 V (nA)
+     - Lowest vref_ok under ripple (V)
+     - Dips
+   * - tt
+     - 0.425
+     - 19.1
+     - 1.150
+     - 0
+   * - slow
+     - 0.483
+     - 14.4
+     - 1.030
+     - 0
+   * - fast
+     - 0.352
+     - 36.3
+     - 1.270
+     - 0
+   * - cold_high
+     - 0.554
+     - 26.5
+     - 1.270
+     - 0
+   * - hot_low
+     - 0.289
+     - 19.6
+     - 1.030
+     - 0
+   * - slow_mos_fast_passives
+     - 0.483
+     - 14.4
+     - 1.030
+     - 0
+   * - fast_mos_slow_passives
+     - 0.352
+     - 36.3
+     - 1.270
+     - 0
+
+The level is 0.289 V minimum (hot_low), 0.425 V typical (tt) and 0.554 V maximum (cold_high) over the corners and the
+crossings. The rows hold it at most 0.59 V, below the lowest vref that the trip rows tolerate, and at
+least 0.28 V, above the 0.27 V at which the loss bench holds vref. The rows also hold the current at
+most 50 nA and allow no dip under ripple. The level rises and falls at the same vref. The current
+is the load's, plus the leakage of the inverter's nmos at 105 C.
+
+Reference tolerance
+~~~~~~~~~~~~~~~~~~~
+
+The trip is vref over the tap ratio, 4.83 mV of trip per mV of vref in the 3.3 V range (1/0.2069)
+and 2.70 mV per mV in the 1.8 V range (1/0.3707). The worst 3 sigma trip errors, at fast, leave
+46.7 mV below and 45.7 mV above in the 3.3 V range (-28.3 and +29.3 mV against ±75 mV), which is
+9.7 mV and 9.5 mV of vref, and 27.4 mV and 29.1 mV in the 1.8 V range (-17.6 and +15.9 mV against
+±45 mV), which is 10.2 mV and 10.8 mV of vref. vref must therefore lie within 0.600 V ± 9 mV
+whenever reset may be released, and the lowest vref that the trip rows tolerate is 0.590 V. The
+detector does not enforce this band. It only catches a reference that is absent or far low, so
+``por_n`` must stay low until vref has settled within the band.
+
+Reset on a low or lost reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/vref_loss.sp`` holds both detectors, the reset gate, the debounce block as the kit's
+cells and bod_core. The divider is left out, because its replica carries no current, so vrefc
+follows vref, and the string would set most of the run time. The tap and vref reach the comparator
+through 1 kohm each, and vref reaches the detector through its own 1 kohm, since the replica keeps
+the comparator's kickback off the vref pin. In a first version the comparator sat on the detector's
+vref node, and its kickback took vref below 0.59 V at a clock edge before vref fell, so the loss
+time was counted from the wrong instant. The deck first finds the detector's level on a DC sweep,
+then runs two fast-mode cases with ``por_n`` rising at 0.5 us:
+
+- held: vref at 0.27 V, just below the lowest level over the corners and the crossings (0.289 V at
+  hot_low), and the tap of a rail 400 mV below the trip (0.517 V), so every decision reads above.
+  reset_n must stay under a tenth of vrst to 3.5 us (row ``vref_held``).
+- lost: vref at 0.6 V and the tap of a 3.3 V rail until reset_n has been released, then vref falls
+  to 0 V in 100 ns from 3 us. reset_n must be above 0.9 of vrst at 2.9 us and under a tenth of it
+  at 7 us (row ``vref_lost``). The time to reset_n at half vrst is printed from vref falling below
+  0.59 V (``loss_ns``) and from vref crossing the level found on the sweep (``loss_level_ns``).
+
+Figures from ``signoff sim signoff/lawful_rail.toml vref_loss --corner tt`` (``--out build/runs/b_tt``)
+and ``--corner slow,fast`` (``--out build/runs/vl2``) in the clone ``/work/hB``, extracted core. A
+corner took 3.6 to 4.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level found (V)
+     - Highest reset_n, held (V)
+     - From vref below 0.59 V to reset (ns)
+     - From vref at the level to reset (ns)
+   * - tt
+     - 0.425
+     - 1.1e-6
+     - 1283
+     - 1255
+   * - slow
+     - 0.483
+     - 0.9e-6
+     - 1102
+     - 1084
+   * - fast
+     - 0.352
+     - 1.6e-6
+     - 1843
+     - 1803
+
+The patch ``vref_detector_sense_on_vdd.patch`` puts the gates of the sense stack on vdd, so
+``vref_ok`` stays high. In a copy of the clone with it applied, the held case at tt released reset_n
+to 3.3 V at 2.3 us with vref at 0.27 V and the rail 400 mV below its trip, which is the failure that
+the detector removes (``signoff sim signoff/lawful_rail.toml vref_loss --corner tt --out
+build/runs/fault_vref``). The level search found no level there, so ngspice reported a failed
+measure and the sign-off command voided the run, and both rows were left without a value, which
+fails them. The patch has no [[fault]] entry, to keep the three corners of this bench out of CI.
+
+The time to reset is set by the detector's load current charging the sense node and the long load
+stack, about a microsecond. It is well beyond the 400 ns response to a rail step, and while it
+runs the monitor is blind, so it is a backstop for a failed reference and does not replace the
+rule on ``por_n``.
+
+bod_monitor with the new gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset gate is now ``sg13g2_and3_1``, and ``bod_vref_detector`` sits on the monitor's vref pin. With
+the change, ``signoff sim signoff/lawful_rail.toml powerup_vrst --corner tt --out build/runs/pv_tt``
+gave 0 misses (highest reset_n in its window 0.0999 V below a tenth of vrst, reset_n 3.3 V at the
+release check, 2.2 minutes), and ``signoff sim signoff/lawful_rail.toml function --corner tt --out
+build/runs/fn_tt`` gave 0 fails in 16.8 minutes, both with the extracted core. The other benches of
+the whole monitor were not run on this change.
