@@ -175,6 +175,20 @@ module bod_monitor_tb;
     #0.01;
     check(reset_n === 1'b0, "reset_n as vrst returns");
     expect_release("after vrst returns");
+
+    // vref far low with the rail below its trip, so every decision reads above
+    wait_edge(1);
+    #(period / 4);
+    vref = dut.vref_level_v - 0.05;
+    #0.01;
+    check(dut.brownout === 1'b1, "brownout with vref far low");
+    decide_times(19, 0, 1, 0.9 * trip, "vref far low");
+    decide(0, 1, rail_high, "vref far low, last decision");
+    #(period / 4);
+    vref = 0.6;
+    #0.01;
+    check(reset_n === 1'b0, "reset_n as vref returns");
+    expect_release("after vref returns");
   endtask
 
   // por_n falls after time 0, so the debounce sees the edge whatever order the processes start in
