@@ -11,7 +11,7 @@ xsense4 sense3 vref sense4 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.05
 xsense5 sense4 vref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one of 5 in series, sets the level
 
 * load
-* Sixteen long lv pmos in series with their gates on vss draw 14 to 27 na from vdd while vref is
+* Sixteen long lv pmos in series with their gates on vss draw 14 to 25 na from vdd while vref is
 * present, and none while it is absent.
 xload1 low vss load1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one of 16 in series, sets the current
 xload2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one of 16 in series, sets the current

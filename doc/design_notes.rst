@@ -1469,9 +1469,9 @@ vrst detector levels
 The vrst detector's levels were recorded only as a DC sweep of the first cut ("Decisions counted
 while vrst was absent"), with no bench behind them. Its rising level lies between 1.15 and 2.28 V,
 so on a slow vrst ramp the debounce block starts counting, and reset_n can be released, while vrst
-is still far below its 3.0 V floor. This is intended: the detector only has to ensure that the tap
-switches conduct before decisions are counted, and the reset domain must hold its own logic in reset
-until vrst is valid.
+is still far below its 3.0 V floor. The detector only ensures that the tap switches conduct before
+decisions are counted. reset_n is therefore no power-on reset of the reset domain, which must hold
+its own logic in reset until vrst is within its range.
 
 The detector now has a block bench of its own (``benches/vrst_detector.sp``, in both
 ``signoff/lawful_rail.toml`` and ``benches/blocks.toml``). It loads ``vrst_ok`` with the input of the
