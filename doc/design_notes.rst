@@ -1614,10 +1614,13 @@ Model parameter
 ~~~~~~~~~~~~~~~
 
 The real-number model read a typed-in vrst trip of 1.71 V. It now takes ``+bod_vrst_trip_v``, which
-the model bench measures by running the detector's own bench deck on the netlist it simulates and
-taking its rising DC level. In ``signoff sim signoff/lawful_rail.toml model --corner tt --out
-build/runs/model_tt`` the measured level was 1.70732 V, and the model trips stayed 0.707 and 0.703 mV
-above the transistors'.
+the model bench measures by running the detector's own bench deck on the netlist that it simulates
+and taking the rising DC level, and in the same way ``+bod_vref_level_v`` from the vref detector's
+bench. In ``signoff sim signoff/lawful_rail.toml model --corner tt --out build/runs/model_tt2`` (clone
+``/work/hB``) the levels were 1.7073 V and 0.42528 V, and the model's trips stayed 0.707 and 0.703 mV
+above the transistors'. The model's testbench now also lowers vref to 50 mV below the level with the
+rail below its trip and checks that twenty decisions above leave reset asserted. With the vref
+detector removed from the model, that bench reported 288 failures.
 
 Reference-loss detector
 -----------------------
