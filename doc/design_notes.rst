@@ -1777,5 +1777,8 @@ The reset gate is now ``sg13g2_and3_1``, and ``bod_vref_detector`` sits on the m
 the change, ``signoff sim signoff/lawful_rail.toml powerup_vrst --corner tt --out build/runs/pv_tt``
 gave 0 misses (highest reset_n in its window 0.0999 V below a tenth of vrst, reset_n 3.3 V at the
 release check, 2.2 minutes), and ``signoff sim signoff/lawful_rail.toml function --corner tt --out
-build/runs/fn_tt`` gave 0 fails in 16.8 minutes, both with the extracted core. The other benches of
-the whole monitor were not run on this change.
+build/runs/fn_tt`` gave 0 fails in 16.8 minutes, both with the extracted core. ``signoff sim
+signoff/lawful_rail.toml powerup collapse --corner tt -j 2 --out build/runs/pc_tt`` gave 0 misses in
+each. ``signoff sim signoff/lawful_rail.toml ripple33 response --corner tt -j 2
+--samples 0 --out build/runs/rr_tt`` gave no false reset under ripple with the rail at 2.9177 V and a
+reset time of 248.95 to 255.95 ns over the four response cases, as before the change.
