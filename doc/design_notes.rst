@@ -1562,7 +1562,7 @@ Release on either side of the trip
 ``benches/vrst_release.sp`` holds the vrst detector, the reset gate (with the vref detector on a
 0.6 V reference), the debounce block as the kit's cells and bod_core, whose comparator sees the tap
 of a 3.3 V rail (0.683 V) against 0.6 V through 1 kohm each. The divider string is left out, which
-cuts the run to about 4 minutes a corner. The deck first finds the detector's rising level on a DC
+keeps the run to a few minutes a corner. The deck first finds the detector's rising level on a DC
 sweep of the same circuit, then holds vrst 30 mV below it and 30 mV above it, each with ``por_n``
 rising at 0.5 us and the clock at 10 MHz. Below, reset_n must stay under a tenth of vrst to 3.5 us;
 above, it must be above 0.9 of vrst at 3.5 us. A level that is not found, or that does not lie above
@@ -1630,13 +1630,15 @@ decisions release reset whatever the rail does, also with the rail well below it
 
 ``bod_vref_detector`` holds the debounce block in reset while vref is absent or far low. Its output
 ``vref_ok`` is the third input of the reset gate, now an ``sg13g2_and3_1`` with ``por_n`` and
-``vrst_ok``, so a reference that never starts or that collapses sets brownout at once. Five long lv
+``vrst_ok``, so a reference that never starts or that collapses sets brownout as soon as
+``vref_ok`` falls. Five long lv
 nmos in series (0.15 um by 100 um in all) with their gates on vref sense it against a load of
 sixteen long lv pmos in series with their gates on vss, and an inverter drives ``vref_ok``. The long
 sense device works near its threshold at the load's current, so the level follows the lv threshold
-and the load current, which rises with vdd. Shorter sense stacks put the level at 0.10 to 0.39 V
-(one device of 4 um) or 0.27 to 0.53 V (two of 20 um with an eight-device load) over tt, slow, fast,
-cold_high and hot_low. The chosen sizes keep the level below 0.59 V at cold_high with 1.32 V on the
+and the load current, which rises with vdd. Trial sizes run through the block bench at tt, slow,
+fast, cold_high and hot_low while the detector was sized (records not kept) put the level at 0.10 to
+0.39 V with one sense device of 4 um, and at 0.27 to 0.53 V with two of 20 um over an eight-device
+load. The chosen sizes keep the level below 0.59 V at cold_high with 1.32 V on the
 load, and the current below 40 nA.
 
 The block bench ``benches/vref_detector.sp`` feeds vref through 1 kohm, loads ``vref_ok`` with the
