@@ -1783,4 +1783,7 @@ build/runs/fn_tt`` gave 0 fails in 16.8 minutes, both with the extracted core. `
 signoff/lawful_rail.toml powerup collapse --corner tt -j 2 --out build/runs/pc_tt`` gave 0 misses in
 each. ``signoff sim signoff/lawful_rail.toml ripple33 response --corner tt -j 2
 --samples 0 --out build/runs/rr_tt`` gave no false reset under ripple with the rail at 2.9177 V and a
-reset time of 248.95 to 255.95 ns over the four response cases, as before the change.
+reset time of 248.95 to 255.95 ns over the four response cases, as before the change. ``signoff
+sim signoff/lawful_rail.toml ripple33 --corner slow,fast -j 2 --samples 0 --out build/runs/rip_sf``
+gave no false reset at either corner (rail at 2.9158 V and 2.9205 V). The 1.8 V range ripple bench
+and the sampled trip rows were not run on this change.
