@@ -13,13 +13,14 @@ sixteen consecutive decisions above it. No trim is fitted.
 
     vmon ──┬── bod_divider ────────────────────────────────────────┐
            │   rhigh string, taps 24/116 and 43/116                │ vtap
-    range18 ── hv inverter (vmon) ── range shifter (vrst) ── hv tap switches
+    range18 ── range comparator (vmon) ── range latch (vrst) ── hv tap switches
     vref ───── replica string (both ends on vref) ─────────────────┤ vrefc
                                                                    ▼
     clk ─────────────────────────────────────────► bod_comparator ─► bod_srlatch ─ below ─┐
       │                                            (bod_core, drawn)                       │
       └──────────────────────────────────────────► bod_debounce (logic) ◄─────────────────┘
-    por_n ── AND ── bod_vrst_detector (vrst) ─────►      │ brownout
+    por_n ── AND3 ─┬ bod_vrst_detector (vrst) ────►      │ brownout
+                   └ bod_vref_detector (vref)
                                                    bod_shifter (vrst) ──► reset_n
 
 Ports
@@ -39,11 +40,12 @@ Ports
    * - range18
      - input
      - 0 or vmon
-     - high selects the 1.8 V range, low the 3.3 V range; static
+     - at vmon selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
+       range; static
    * - vref
      - input
-     - 0.6 V
-     - reference
+     - 0.6 V ± 9 mV
+     - reference; reset is held while vref is absent or far low
    * - clk
      - input
      - vdd
@@ -51,7 +53,7 @@ Ports
    * - por_n
      - input
      - vdd
-     - core power-on reset of the debounce block, active low
+     - core power-on reset of the debounce block, active low; low until vref has settled
    * - reset_n
      - output
      - vrst

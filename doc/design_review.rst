@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 who worked concrete cases through it by hand. A second reading of the plan later added three cases
 (S1 to S3), a review of the first landing added five (L1 to L5), and the later landings added
-L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. Every fix below is in the
-design. R7 needs none, and the table gives the reason. No requirement was eased for any of them.
+L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. A review of the signed-off
+monitor, which read the netlists, ran the circuits outside their benches and read the documents,
+added F1 to F12. Every fix below is in the design. R7, F4, F10 and F11 need none or have none yet,
+and the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +256,105 @@ design. R7 needs none, and the table gives the reason. No requirement was eased 
      - The divider bench holds both ratios at every corner within 7 mV and 4 mV of trip, and the
        planted fault ``divider_tap_one_low.patch`` checks that it fails.
      - divider_ratio_33, divider_ratio_18
+   * - F1
+     - range18 between about 0.85 and 1.30 V with the rail at 3.3 V: the pull-down fed by range18
+       and the one fed by its inverted copy both beat the weak range latch, all four tap switches
+       open, vtap and vrefc float and the comparator reads above whatever the rail does. The
+       inverter draws 21 to 34 uA from the rail at those levels.
+     - serious
+     - range18 is compared with the rail by a current comparator on vmon whose thresholds are
+       fixed fractions of one tail, its two outputs hold each other low, and each pulls one side of
+       the range latch on vrst through a current-limited copy of the reference. The latch's two
+       sides are complementary, so exactly one switch pair conducts.
+     - range_pairs_min, range_pairs_max, range_rail_current and range_gate at every corner; the
+       range sweep at the four crossings (design notes, "Range pin at a mid level")
+   * - F2
+     - A pin held at a fixed mid level chose the 1.8 V range once the rail sagged, because the
+       inverter's threshold followed vmon, so a 3.3 V system could release reset near 1.7 V.
+     - serious
+     - The 1.8 V range is taken only with range18 within 0.15 to 0.28 V of the rail, and any lower
+       level selects the 3.3 V range, the higher trip.
+     - range_margin, range_hold_margin, rail_sag (range18 at 0.6, 0.9, 1.2 and 1.5 V, rail sagged
+       to 2.0 V) and rail_sag_control at every corner; range_ramp
+   * - F3
+     - The comparator trusts vref. With vref low every decision reads above, so sixteen decisions
+       release reset whatever the rail does (vref rising over 10 us after por_n, rail 400 mV below
+       the trip, tt).
+     - serious
+     - A reference-loss detector (bod_vref_detector, tens of nA) enters the debounce block's reset
+       gate with por_n and the vrst detector, so reset is held and asserted while vref is absent or
+       far low. The datasheet asks that por_n stay low until vref has settled within ±9 mV.
+     - vref_held, vref_lost and the vref_detector rows at every corner; the detector's level at
+       the crossings
+   * - F4
+     - The vrst detector lets the debounce block count once vrst passes two hv thresholds (1.15 to
+       2.28 V over the corners and crossings), so on a slow vrst ramp reset_n is released into a
+       domain far below its 3.0 V floor, while the datasheet said reset_n is low until vrst is up.
+     - medium
+     - None in the circuit. The detector only has to see the tap switches conduct before decisions
+       are counted. The datasheet gives its trip as min/typ/max, the sixteen decisions after it as a
+       separate lag, and the rule that the always-on domain needs its own power-on reset below
+       that level.
+     - vrst_detector_rise, vrst_detector_fall, vrst_detector_switch and vrst_release (vrst 30 mV
+       either side of the trip) at every corner; the detector bench at the crossings
+   * - F5
+     - The measurement runner printed "ngspice failed" and went on, so every case whose answer is
+       ``absent`` passed when its deck did not run (17 cases with ngspice missing from PATH), and
+       six decks that stop by design printed that message in every run.
+     - serious
+     - Every case deck ends with ``deck_end.inc``, each deck must print ``deck_end`` and end with
+       the exit status that ``expected.txt`` gives (1 for the decks that stop by design), and an
+       ``absent`` case passes only for a deck that reached its end.
+     - ``tests/run_measure.tcl`` in CI; with ngspice removed from PATH it printed 0 passed and every
+       case failed
+   * - F6
+     - The power bench ran the fast clock for several landings and its row still passed.
+     - minor
+     - The bench prints the clock period between two rising edges in its window, and a project row
+       holds it to slow mode's 1 us.
+     - power_clock_period at tt; ``power_fast_clock.sp``, ``power_double_period.sp`` and
+       ``power_no_clock.sp`` of the measurement tests
+   * - F7
+     - The planted detector fault made the detector never release, on a bench where por_n already
+       holds the logic until vrst is up, so it could not show what the detector is for.
+     - minor
+     - A second fault, ``detector_gate_on_vrst.patch``, puts the sense device's gate on vrst, so the
+       detector trips at one hv threshold, below the tap switches' turn-on. The first fault is kept.
+     - the fault against vrst_release; ``detector_wrong_tap.patch`` against powerup_vrst
+   * - F8
+     - The block benches' records (dead zone, evaluation current, crossings) predated the
+       comparator of the stretch attempts, which changed every device they describe.
+     - minor
+     - ``make blocks`` and ``make crossings`` were run again on the present circuits, and R11, R12,
+       L4, L5 and L10 name what was run on which circuit.
+     - the records in the design notes ("Block benches and the crossings of the ranges")
+   * - F9
+     - The specification bounds the response in fast mode only. In slow mode the monitor asserts
+       1.5 to 2.5 us after the rail crosses the trip, and a dip of a few microseconds can pass
+       unseen.
+     - minor
+     - None in the circuit. Every response figure in the datasheet names its mode, and slow mode's
+       1.5 to 2.5 us is given.
+     - ``make model-phases`` (model, 100 clock phases in each mode); reset_time in fast mode at
+       every corner
+   * - F10
+     - With clk stopped the monitor holds its last decision and cannot assert reset, whatever the
+       rail does.
+     - minor
+     - None. A clock monitor is outside this block. The datasheet states that reset_n is valid only
+       while clk runs and that a system that stops the clock must hold its own reset.
+     - none (documented behaviour)
+   * - F11
+     - CI took 72 minutes on a clean clone on another machine of the same kind, against 44 to 46
+       minutes in the recorded runs, and every later step adds benches.
+     - medium
+     - The trip search starts from a narrower bracket on the same grid, and function, collapse,
+       response and three power-up benches run the debounce block's inner cells as XSPICE gates
+       with its boundary cells as transistors. The new benches run on block decks.
+     - the bench-time table of the design notes, from the CI run
+   * - F12
+     - Under mismatch, at a 1.0 V rail with range18 at the rail, one of 30 samples turned the range
+       latch over within 9 us, and for part of that time neither switch pair conducted.
+     - medium
+     - See the design notes, "Range pin at a mid level".
+     - range_sweep with 30 samples at tt, outside CI

@@ -17,13 +17,14 @@ during evaluation, and a latchless output stage drives the SR latch.
 ```
  vmon ──┬── bod_divider ────────────────────────────────────────┐
         │   rhigh string, taps 24/116 and 43/116                │ vtap
- range18 ── hv inverter (vmon) ── range shifter (vrst) ── hv tap switches
+ range18 ── range comparator (vmon) ── range latch (vrst) ── hv tap switches
  vref ───── replica string (both ends on vref) ─────────────────┤ vrefc
                                                                 ▼
  clk ─────────────────────────────────────────► bod_comparator ─► bod_srlatch ─ below ─┐
    │                                            (bod_core, drawn)                       │
    └──────────────────────────────────────────► bod_debounce (logic) ◄─────────────────┘
- por_n ── AND ── bod_vrst_detector (vrst) ─────►      │ brownout
+ por_n ── AND3 ─┬ bod_vrst_detector (vrst) ────►      │ brownout
+                └ bod_vref_detector (vref)
                                                 bod_shifter (vrst) ──► reset_n
 ```
 
@@ -32,19 +33,21 @@ during evaluation, and a latchless output stage drives the SR latch.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vmon | input | 0 to 3.6 V | monitored I/O rail, which also feeds the divider |
-| range18 | input | 0 or vmon | high selects the 1.8 V range (trip 1.62 V), low the 3.3 V range (trip 2.90 V); static |
-| vref | input | 0.6 V | reference from the chip |
+| range18 | input | 0 or vmon | at vmon (within 0.15 V) selects the 1.8 V range (trip 1.62 V); 0 V, or any level more than 0.5 V below vmon, the 3.3 V range (trip 2.90 V); static |
+| vref | input | 0.6 V ± 9 mV | reference from the chip; reset is held while it is absent or far low |
 | clk | input | vdd | 10 MHz in fast mode, 1 MHz in slow mode, 50% duty |
-| por_n | input | vdd | core power-on reset of the debounce block, active low |
+| por_n | input | vdd | core power-on reset of the debounce block, active low; must stay low until vref has settled |
 | reset_n | output | vrst | reset to the always-on domain, active low |
 | vdd, vss | supply | 1.08 to 1.32 V | core supply and ground |
 | vrst | supply | 3.0 to 3.6 V | always-on reset domain |
 
 Reset is asserted after two consecutive clocked decisions below the trip and released after sixteen
 consecutive decisions above it. It is also asserted while vdd is below about 0.9 V with vrst present,
-and at power-up until por_n has risen, vrst can drive the tap switches, and sixteen decisions above
-the trip have been seen. reset_n is
-valid only while clk runs. With the clock stopped it holds its last level.
+and while vref is absent or far low (below 0.29 to 0.55 V over the corners), and it is held at
+power-up until por_n has risen, vrst can drive the tap switches (its detector trips at 1.15 to
+2.28 V), and sixteen decisions above the trip have been seen. reset_n is no power-on reset of the
+reset domain, which needs its own below that level. reset_n is valid only while clk runs. With the
+clock stopped the monitor holds its last decision and cannot assert reset.
 
 ## Results
 
