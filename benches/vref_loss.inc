@@ -24,6 +24,7 @@ if level gt 0
 end
 
 * held
+reset
 alter vtapsource dc = 0.517
 alter @vrefsource[pwl] = [ 0 0.27 1 0.27 ]
 set peak_text = "-1"
@@ -44,6 +45,7 @@ echo "held: highest reset_n after por_n $&peak V"
 echo "held_misses = $&held_misses"
 
 * lost
+reset
 alter vtapsource dc = 0.683
 alter @vrefsource[pwl] = [ 0 0.6 3u 0.6 3.1u 0 1 0 ]
 set before_text = "-1"

@@ -36,6 +36,7 @@ if trip gt 0 and switch_level gt 0
   let case_index = 0
   while case_index lt 2
     let level = trip + offsets[case_index]
+    reset
     alter vrstsource dc = $&level
     set peak_text = "-1"
     set end_text = "-1"
