@@ -243,13 +243,48 @@ samples at each of the three corners (90 in all), and typ is their mean.
      -
      - V
      - extracted core (model bench)
-   * - vrst detector trip
-     - DC sweep, three corners
-     - 1.19
+   * - vrst detector trip, rising and falling
+     - DC sweep, three corners and four crossings
+     - 1.15
      - 1.71
-     - 2.26
+     - 2.28
      - V
-     - schematic (design notes)
+     - schematic (vrst_detector bench)
+   * - vref detector level
+     - DC sweep, three corners and four crossings
+     - 0.289
+     - 0.425
+     - 0.554
+     - V
+     - schematic (vref_detector bench)
+   * - vref detector current
+     - from vdd, three corners
+     - 14.4
+     - 19.1
+     - 36.3
+     - nA
+     - schematic (vref_detector bench)
+   * - range18 level that takes the 1.8 V range
+     - below vmon, rails of 1.62 to 3.6 V, three corners and four crossings
+     - 0.15
+     - 0.24
+     - 0.28
+     - V
+     - schematic (range_sweep bench)
+   * - range18 level that leaves the 1.8 V range
+     - below vmon, the same
+     - 
+     - 0.30
+     - 0.34
+     - V
+     - schematic (range_sweep bench)
+   * - Range stage current from the rail
+     - any range18 level, rails of 1.0 to 3.6 V, three corners and four crossings
+     - 
+     - 0.87
+     - 1.22
+     - uA
+     - schematic (range_sweep bench)
    * - Model trip minus transistor trip
      - 3.3 V and 1.8 V range, tt
      -
@@ -327,6 +362,21 @@ without reset. Choose fast mode where the rail can fall faster than the response
      - 16.5
      - clock periods
      - design
+   * - Release after vrst passes its detector trip, or after por_n
+     - either mode, sixteen decisions above the trip
+     - 15.5
+     -
+     - 16.5
+     - clock periods
+     - design
+   * - Assertion after vref is lost
+     - fast mode, rail at 3.3 V, vref from 0.6 V to 0 V in 100 ns, from vref below 0.59 V, three
+       corners
+     - 1.10
+     - 1.28
+     - 1.84
+     - us
+     - extracted core (vref_loss bench)
    * - Shifter delay, brownout to reset_n
      - 1 pF load, rising brownout, tt
      -
@@ -432,10 +482,19 @@ logic's 29 cells in a 120 um by 120 um core, which the flow's power grid needs r
 Application notes
 -----------------
 
-range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, at the
-monitored rail's own level, and never change it while the monitor runs. The range inverter runs from
-vmon and the range shifter from vrst, so the selected tap switch stays fully on while the rail
-collapses and the tap follows the rail down.
+range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, and never
+change it while the monitor runs. A comparator on vmon compares range18 with the rail itself, and the
+1.8 V range is taken only once range18 is within 0.15 to 0.28 V of the rail. It is left again once
+range18 falls 0.27 to 0.34 V below the rail. Any lower level, a floating pin pulled to a mid level
+included, selects the 3.3 V range, the higher trip, which errs toward reset. range18 draws no DC
+current, and the stage adds at most 1.2 uA to the rail at any pin level. A latch on vrst holds the
+selection and drives the tap switches, so the selected switch stays fully on while the rail
+collapses, and the latch starts in the 3.3 V range when vrst rises.
+
+With range18 held at 1.2 V while the rail ramps from 0 V to 3.3 V over 100 us, the 1.8 V range is
+held only between rails of 0.80 to 1.15 V (taken at 0.98 V at tt) and 1.47 to 1.54 V, below its own
+1.62 V trip, and the ramp ends in the 3.3 V range (range_ramp bench, three corners and four
+crossings). Reset is asserted in either range at those rails.
 
 reset_n is valid only while clk runs. The decisions are clocked and the debounce counts decisions,
 so with the clock stopped the monitor holds its last decision and cannot assert reset, whatever the
@@ -444,12 +503,29 @@ clock must hold its own reset, or keep the clock running through any period in w
 fall.
 
 The trip follows vref in the ratio of the divider, 4.83 mV per mV in the 3.3 V range and 2.70 mV per
-mV in the 1.8 V range, so the chip's reference error adds to the trip error. The reference side of
-the comparator is a replica string with both ends on vref, which draws no current from vref.
+mV in the 1.8 V range, so the chip's reference error adds to the trip error. The worst 3 sigma trip
+errors leave 46.7 mV (low) and 45.7 mV (high) of the 3.3 V range's ±75 mV, that is 9.7 and 9.5 mV of
+vref, and 27.4 and 29.1 mV of the 1.8 V range's ±45 mV, that is 10.2 and 10.8 mV of vref. vref must
+therefore lie within 0.600 V ± 9 mV whenever reset_n may be released, and por_n must be held low until
+vref has settled within that band. The reference side of the comparator is a replica string with
+both ends on vref, which draws no current from vref.
 
-At power-up reset_n is low until vrst is up, por_n has risen, and sixteen decisions above the trip
-have been taken. reset_n is also low while vdd is below the shifter's detector trip with vrst
-present. Any supply order can be used.
+The monitor cannot judge the rail without its reference. A reference-loss detector (tens of nA from
+vdd) holds the debounce block in reset while vref is below its level of 0.29 to 0.55 V, so a
+reference that never starts or collapses asserts reset, 1.1 to 1.8 us after vref falls from 0.6 V
+to 0 V in fast mode. It only catches a reference that is absent or far low and does not enforce the
+band above.
+
+At power-up reset_n is low until por_n has risen, vrst has passed its detector's trip, vref is
+present, and sixteen decisions above the trip have been taken. reset_n is also low while vdd is
+below the shifter's detector trip with vrst present. Any supply order can be used.
+
+The vrst detector trips at 1.15 to 2.28 V (three corners and four crossings), only as far as the
+tap switches need to conduct, and the release follows sixteen decisions later. On a slow vrst ramp
+reset_n can therefore be released while vrst is still far below its 3.0 V floor. reset_n is no
+power-on reset of the always-on domain, which needs its own power-on reset up to that level. The
+detector has no hysteresis, and a vrst dip that recovers within milliseconds can pass without
+resetting the debounce block.
 
 Real-number model
 -----------------
@@ -486,11 +562,14 @@ or not a number. The values at tt, from the model bench of the CI run of commit 
      - vdd below which reset_n is low (V)
      - 0.794018
 
+Two more plusargs, ``+bod_vrst_trip_v`` (1.7073 V at tt) and ``+bod_vref_level_v`` (0.42528 V at
+tt), give the levels of the vrst detector and of the reference-loss detector, each measured by the
+model bench on its detector's own deck. The model holds reset while vref is below the latter.
+
 The tap time constant is zero because the compensated divider leads the rail by about 10 ns rather
 than lagging it, which a first-order lag can't represent. On fast ramps the model therefore asserts
 somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip was 0.71 mV above
-the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt. The model takes the
-vrst detector's trip as 1.71 V at every corner. It decides at every clock edge whatever vdd is, so
+the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt. It decides at every clock edge whatever vdd is, so
 it does not model the comparator at a low core supply.
 
 Open limits
