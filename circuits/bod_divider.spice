@@ -36,6 +36,15 @@ xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=0.8u l=8u ng=1 as=0.27
 xlockpin rail_high pin_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
 xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlockpin
 
+* rail detector
+* Below about 1.3 V of rail the tail is starved and either output can stand part-way up, so
+* rail_low holds both low and the latch keeps its state. The sense device works at the
+* current density of xinputrail carrying the whole tail, so the release tracks the corner.
+xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.1 uA
+xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.31 V of rail at tt, 1.12 V at fast, 1.50 V at slow
+xholdpin pin_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
+xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xholdpin
+
 * range latch on vrst
 * Only pin_high and rail_high pull it, and both fall with the rail, so the latch keeps the
 * selection and the chosen tap switch stays fully on while the rail collapses.
@@ -100,4 +109,5 @@ xwireenable18 enable18 vss cparasitic c=1f
 xwiregatelevel gate_level vss cparasitic c=1f
 xwirebiasupper bias_upper vss cparasitic c=1f
 xwirebiaslower bias_lower vss cparasitic c=1f
+xwireraillow rail_low vss cparasitic c=1f
 .ends bod_divider
