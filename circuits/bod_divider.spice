@@ -14,7 +14,7 @@ xbias4 vrst vrst bias_upper vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.10
 xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
-xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.4 uA with half of vrst on the gate
+xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.34 uA with half of vrst on the gate
 xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low overdrive, so the tail works down to a 1.6 V rail; 16 um2 for matched fractions
 
 * range comparator on vmon
@@ -40,8 +40,8 @@ xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * Below about 1.3 V of rail the tail is starved and either output can stand part-way up, so
 * rail_low holds both low and the latch keeps its state. The sense device works at the
 * current density of xinputrail carrying the whole tail, so the release tracks the corner.
-xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.1 uA
-xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.31 V of rail at tt, 1.12 V at fast, 1.50 V at slow
+xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=96u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.09 uA
+xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=72u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.31 V of rail at tt, 1.12 V at fast, 1.50 V at slow
 xholdpin pin_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
 xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xholdpin
 
@@ -52,7 +52,7 @@ xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * one at random, so the pull-downs draw through a copy of the reference, which rises with the
 * sinks that settle those outputs first.
 xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch in series with xenable33, fully on from 1.2 V of pin_high
-xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 3 uA against the latch pmos's 1 uA
+xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 2.7 uA against the latch pmos's 1 uA
 xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
 xenable18 enable18 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to xenable33
 xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
