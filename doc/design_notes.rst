@@ -1470,8 +1470,8 @@ inverter's threshold was a fraction of vmon, a pin held at a fixed level could a
 
 The range stage now compares range18 with the rail itself:
 
-- A bias on vrst (four long diodes, a long pmos with half of vrst on its gate, about 0.4 uA into an
-  nmos diode) sets one reference current. The comparator's tail and two current thresholds copy it,
+- A bias on vrst (four long diodes, a long pmos with half of vrst on its gate, about 0.34 uA into an
+  nmos diode at tt) sets one reference current. The comparator's tail and two current thresholds copy it,
   so the thresholds are fixed fractions of the tail.
 - An nmos pair on vmon takes range18 on a device eight times as wide as the one on vmon. Each side's
   current is copied by a pmos mirror and set against its threshold. pin_high rises once the range18
@@ -1481,10 +1481,15 @@ The range stage now compares range18 with the rail itself:
 - Each output holds the other low through a small nmos, so the two are never high together whatever
   the fractions do (see the sizing failures below).
 - pin_high pulls sel33 low and rail_high pulls sel18 low, each through a switch in series with a
-  copy of the reference (eight times the sink diode, about 3 uA at tt) against a long latch pmos of
-  about 1 uA. Both outputs are low while the rail is too low to feed the tail, so the weak latch on
-  vrst keeps its state and the chosen switch gate stays at vrst as the rail collapses. The switch
-  gates still come straight from the latch.
+  copy of the reference (eight times the sink diode, about 2.7 uA at tt) against a long latch pmos
+  of about 1 uA. The switch gates still come straight from the latch.
+- A rail detector holds both outputs low while the rail is below about 1.3 V, where the tail is
+  starved. A long nmos with its gate on vmon sinks a quarter of the reference current (about
+  0.09 uA from vrst) from rail_low, which is pulled up from vrst, and rail_low turns on an nmos on
+  each output. The sense device works at the current density of the rail-side input carrying the
+  whole tail, so rail_low falls through half of vrst at 1.31 V of rail at tt, 1.50 V at slow and
+  1.12 V at fast (a DC sweep of the detector alone). Below that level the latch cannot be pulled,
+  and the chosen switch gate stays at vrst as the rail collapses.
 - With vrst down and the rail up, the sinks are off and pin_high and rail_high float up on the
   copies' leakage until the lockout leaves one of them high. The series copies are off too, so the
   pull-downs can't act before the sinks, which settle the outputs at a reference current of a few
@@ -1525,12 +1530,14 @@ bench shows, so the logic is left out.
 Results
 ~~~~~~~
 
-The figures below are from ``signoff sim signoff/lawful_rail.toml range_sweep rail_sag range_ramp
---corner tt,slow,fast`` (run folder ``build/runs/final_a1``) and ``signoff sim benches/blocks.toml
-divider_collapse range_sweep range_ramp rail_sag --corner
-cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives`` (``build/runs/final_b``), on the
-schematic, without mismatch. Every row passed. The margins are the worst of the four rails from 1.62
-to 3.6 V, and the rail current the largest of the five rails.
+The rows for tt, slow and fast are from ``signoff sim signoff/lawful_rail.toml range_sweep rail_sag
+range_ramp --corner tt,slow,fast -j 2`` (run folder ``build/runs2/final_corners``), on the present
+circuit. The four crossings are from ``signoff sim benches/blocks.toml divider_collapse range_sweep
+range_ramp rail_sag --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives``
+(``build/runs/final_b``), taken before the rail detector was added and the reference lowered to
+0.34 uA, and were not run again. All runs are on the schematic, without mismatch, and every row
+passed. The margins are the worst of the four rails from 1.62 to 3.6 V, and the rail current the
+largest of the five rails.
 
 .. list-table::
    :header-rows: 1
@@ -1542,22 +1549,22 @@ to 3.6 V, and the rail current the largest of the five rails.
      - Rail current (uA)
      - Chosen gate (V)
    * - tt
-     - 0.242
-     - 0.302
+     - 0.223
+     - 0.287
      - 1, 1
-     - 0.87
+     - 0.73
      - 3.30
    * - slow
-     - 0.277
-     - 0.339
+     - 0.259
+     - 0.319
      - 1, 1
-     - 1.22
+     - 1.03
      - 3.60
    * - fast
-     - 0.213
-     - 0.276
+     - 0.194
+     - 0.264
      - 1, 1
-     - 0.65
+     - 0.55
      - 3.00
    * - cold_high
      - 0.214
@@ -1584,21 +1591,24 @@ to 3.6 V, and the rail current the largest of the five rails.
      - 1.00
      - 3.60
 
-The smallest take margin is 0.15 V (fast, 3.6 V rail), so range18 driven from the rail through a
-drop of less than 0.15 V still selects the 1.8 V range at every corner. At tt the 1.8 V range is
-taken with range18 at 1.378, 1.763, 2.687 and 3.406 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left
-at 1.324, 1.708, 2.605 and 3.298 V. range18 draws at most 3.3 nA over the sweep, the charging of
-the pair's gate.
+The smallest take margin is 0.13 V (fast, 3.6 V rail), so range18 driven from the rail through a
+drop of less than 0.13 V still selects the 1.8 V range at every corner. The lower reference current
+leaves the pair less overdrive, which narrowed this from 0.15 V. At tt the 1.8 V range is taken
+with range18 at 1.397, 1.785, 2.713 and 3.432 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left at
+1.343, 1.725, 2.618 and 3.313 V. range18 draws at most 3.4 nA over the sweep, the charging of the
+pair's gate.
 
 With the rail sagged to 2.0 V, every one of the 40 decisions read below with range18 held at 0.6,
 0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at every
 corner.
 
-On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range, takes the 1.8 V range
-once the rail passes 0.98 V (tt; 0.80 to 1.15 V at the other corners and crossings), where range18
-stands above the rail, and takes the 3.3 V range back at 1.51 V (tt; 1.47 to 1.54 V elsewhere). It keeps the
-3.3 V range to the end of the ramp. The 1.8 V range is thus held only while the rail is below its
-own 1.62 V trip, where reset is asserted in either range.
+On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range and holds it until
+the rail detector lets go. At tt it then takes the 1.8 V range at a rail of 1.39 V, where range18
+is within the take margin of the rail, and takes the 3.3 V range back at 1.49 V. At fast the two
+levels are 1.21 and 1.47 V, and at slow the detector lets go only once range18 is already too far
+below the rail, so the 3.3 V range is kept throughout. Every corner ends the ramp in the 3.3 V
+range. The 1.8 V range is thus held only while the rail is below its own 1.62 V trip, where reset
+is asserted in either range.
 
 The trip does not move. ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner tt --samples
 0`` gave the same figures before the change (``build/runs/trip_before``) and after it
