@@ -1471,12 +1471,12 @@ inverter's threshold was a fraction of vmon, a pin held at a fixed level could a
 The range stage now compares range18 with the rail itself:
 
 - A bias on vrst (four long diodes, a long pmos with half of vrst on its gate, about 0.34 uA into an
-  nmos diode at tt) sets one reference current. The comparator's tail and two current thresholds copy it,
-  so the thresholds are fixed fractions of the tail.
+  nmos diode at tt) sets one reference current. The comparator's tail and two current thresholds
+  copy it, so the thresholds are fixed fractions of the tail.
 - An nmos pair on vmon takes range18 on a device eight times as wide as the one on vmon. Each side's
   current is copied by a pmos mirror and set against its threshold. pin_high rises once the range18
   side takes more than 0.68 of the tail, rail_high once the vmon side takes more than 0.4. The pair
-  is long, so it works in strong inversion and range18 has to come within 0.16 to 0.28 V of the
+  is long, so it works in strong inversion and range18 has to come within 0.13 to 0.26 V of the
   rail before its side takes 0.68. With range18 at the rail the pin side takes 0.89.
 - Each output holds the other low through a small nmos, so the two are never high together whatever
   the fractions do (see the sizing failures below).
@@ -1488,7 +1488,8 @@ The range stage now compares range18 with the rail itself:
   0.09 uA from vrst) from rail_low, which is pulled up from vrst, and rail_low turns on an nmos on
   each output. The sense device works at the current density of the rail-side input carrying the
   whole tail, so rail_low falls through half of vrst at 1.31 V of rail at tt, 1.50 V at slow and
-  1.12 V at fast (a DC sweep of the detector alone). Below that level the latch cannot be pulled,
+  1.12 V at fast (a DC sweep of the bias and detector alone, decks in ``build/runs2/detector``,
+  ``d_tt.sp`` and so on, run with ``ngspice -b``). Below that level the latch cannot be pulled,
   and the chosen switch gate stays at vrst as the rail collapses.
 - With vrst down and the rail up, the sinks are off and pin_high and rail_high float up on the
   copies' leakage until the lockout leaves one of them high. The series copies are off too, so the
@@ -1620,27 +1621,55 @@ benches/blocks.toml divider_collapse --corner tt`` (``build/runs/final_collapse`
 -619.7 mV 100 ns into the collapse, -600.0 mV after 4 us and chosen gates at 3.3 V, as recorded
 under "Results" of the block benches, and at the crossings the chosen gates stayed at vrst within
 0.2 mV with vtap at least 587 mV below vrefc. In the same ``final_a2`` run the power bench gave 18.06 uW
-(vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW, so the range stage costs about 0.58 uA from
-the rail and 0.41 uA from vrst with range18 at 0 V, and powerup_vrst and powerup_vrst_live had no
-misses.
+(vdd 0.77, rail 15.50, vrst 1.80 uW) against 14.79 uW, and powerup_vrst and powerup_vrst_live had
+no misses. With the rail detector and the 0.34 uA reference, ``signoff sim
+signoff/lawful_rail.toml trip33 power --corner tt --samples 0`` (``build/runs2/trip_power``) gave
+17.80 uW (vdd 0.77, rail 15.18, vrst 1.85 uW), so the range stage now costs about 0.48 uA from the
+rail and 0.43 uA from vrst with range18 at 0 V, and the trip stayed at 2.8977 V in fast mode and
+2.8974 V in slow mode (errors of -2.34 and -2.63 mV).
 
 ``signoff sim benches/blocks.toml divider_static divider_step divider_kickback --corner tt``
 (``build/runs/final_divider``) gave trips of 2.9003 V and 1.6188 V, step crossings of 8.99, 4.99,
 8.01 and 5.22 ns and kickback residues of -0.009 and 0.103 mV, all as recorded before, and 15.48 uW
 from the rail at 3.3 V against 13.59 uW.
 
-Mismatch was run once, ``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30``
-(``build/runs/sweep_mc2``, on the circuit before the 1 fF wire estimates of the bias stack were
-added). All 30 samples kept their take margin within 0.216 to 0.263 V and their hold margin within
-0.295 to 0.339 V, and drew at most 0.94 uA. On the 1.0 V rail, which cannot fully feed the
-comparator, six samples sagged the chosen gate to 2.52 to 3.26 V with range18 at the rail, and in
-one (sample 5) the latch turned over 9 us with range18 held at 1.0 V, so that for part of that time
-neither pair conducted by the rule above. The rows do not sample mismatch, so they do not show this.
+Mismatch
+~~~~~~~~
+
+``signoff sim signoff/lawful_rail.toml range_sweep --corner tt --samples 30`` was first run before
+the rail detector and before the 1 fF wire estimates of the bias stack were added
+(``build/runs/sweep_mc2``). All 30 samples kept their take margin within 0.216 to 0.263 V and their
+hold margin within 0.295 to 0.339 V, and drew at most 0.94 uA. On the 1.0 V rail, six samples sagged
+the chosen gate to 2.52 to 3.26 V with range18 at the rail, and in one (sample 5) the latch turned
+over 9 us with range18 held at 1.0 V, so that for part of that time neither pair conducted by the
+rule above. The same command with ``--samples 5`` on the circuit with the wire estimates
+(``build/runs2/mc5_now``) again counted no pair in sample 5, and the rows, which do not sample
+mismatch, passed.
+
+Sample 5 of ``build/runs/sweep_mc2`` was simulated again with the comparator's nodes saved
+(``build/runs2/repro5``). At a 1.0 V rail the tail is starved, and common stood at 0.095 V. The
+range18 side took the whole of what the tail could pass, and in this sample that was more than the
+0.68 threshold sinks, so pin_high rose part-way, to 0.46 V at 105 us and 0.63 to 0.75 V after.
+xpull33 was then partly on, and with its copy of the reference allowing up to eight times the
+reference, it drew sel33 down against the latch pmos from 3.27 V at 105 us to 2.15 V at 108 us and
+1.43 V at 110 us, and the latch settled in the 1.8 V range at 112 us. In the samples that only
+sagged, pin_high stood lower and the latch held. Because the comparator cannot work at that rail,
+its outputs are now held low there by the rail detector described above.
+
+With the detector, the same 30-sample command (``build/runs2/sweep_mc30``) gave one pair at the
+fewest and at the most in every sample, a chosen gate of 3.29997 V at the least at the three
+points of the gate row, take margins of 0.197 to 0.235 V, hold margins of 0.281 to 0.325 V and rail
+currents of 0.716 to 0.803 uA. Each sample's deck was also run with the lowest chosen gate
+printed over the whole sweep, leaving out the first 2 us and the latch's turning points as the pair
+counts do (``build/runs2/probe``). On the 1.0 V rail, sel33 stayed above LOWEST100 V and sel18
+below HIGHEST100 in every sample, so the latch was never pulled. Over the other four rails the
+lowest chosen gate was LOWESTALL V, close to the turning levels, where the gate sags before the
+latch turns (failures below).
 
 Failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each was seen in ``range_sweep`` and mended before the runs above, except the last two, which remain.
+Each was seen in ``range_sweep`` and mended before the runs above, except the last, which remains.
 
 - With the pair 40 um long and the fractions at 0.7 and 0.45, the slow corner's tail was starved at
   a 1.62 V rail (vrst at 3.6 V gives the largest reference current, and the pair then needs the
@@ -1661,9 +1690,9 @@ Each was seen in ``range_sweep`` and mended before the runs above, except the la
   operating point with vrst at 0 V left pin_high floating at 1.42 V (sample 3, 1.62 V rail), and the
   stage took the 3.3 V range back only once the bias came up, about 1.3 us into the 1 us vrst ramp.
   The margin rows read the full rail there. The series copies of the reference mend it.
-- On the 1.0 V rail, mismatch can leave the comparator's output part-way up with range18 at the
-  rail, so the latch turns slowly or its chosen gate sags (Results, mismatch). Two samples of the
-  run above sagged the chosen gate to 2.15 and 2.89 V.
+- On the 1.0 V rail, mismatch could leave the comparator's output part-way up with range18 at the
+  rail, so the latch turned slowly or its chosen gate sagged (see "Mismatch"). Two samples of the
+  run above sagged the chosen gate to 2.15 and 2.89 V. The rail detector mends it.
 - Close to either turning level the chosen gate sags before the latch turns, by up to 0.3 V (tt,
   1.62 V rail, first sizing), while the comparator output rises slowly enough to half turn on its
   pull-down. The gate row is therefore read with range18 at 0 V and at the rail, and the pair
