@@ -1626,7 +1626,9 @@ no misses. With the rail detector and the 0.34 uA reference, ``signoff sim
 signoff/lawful_rail.toml trip33 power --corner tt --samples 0`` (``build/runs2/trip_power``) gave
 17.80 uW (vdd 0.77, rail 15.18, vrst 1.85 uW), so the range stage now costs about 0.48 uA from the
 rail and 0.43 uA from vrst with range18 at 0 V, and the trip stayed at 2.8977 V in fast mode and
-2.8974 V in slow mode (errors of -2.34 and -2.63 mV).
+2.8974 V in slow mode (errors of -2.34 and -2.63 mV). ``signoff sim benches/blocks.toml
+divider_collapse --corner tt`` (``build/runs2/collapse``) again gave -607.1 and -619.7 mV 100 ns into
+the collapse, -600.0 mV after 4 us and chosen gates at 3.30 V.
 
 ``signoff sim benches/blocks.toml divider_static divider_step divider_kickback --corner tt``
 (``build/runs/final_divider``) gave trips of 2.9003 V and 1.6188 V, step crossings of 8.99, 4.99,
@@ -1659,12 +1661,12 @@ its outputs are now held low there by the rail detector described above.
 With the detector, the same 30-sample command (``build/runs2/sweep_mc30``) gave one pair at the
 fewest and at the most in every sample, a chosen gate of 3.29997 V at the least at the three
 points of the gate row, take margins of 0.197 to 0.235 V, hold margins of 0.281 to 0.325 V and rail
-currents of 0.716 to 0.803 uA. Each sample's deck was also run with the lowest chosen gate
+currents of 0.716 to 0.803 uA. Each sample's deck was also run again with the lowest chosen gate
 printed over the whole sweep, leaving out the first 2 us and the latch's turning points as the pair
-counts do (``build/runs2/probe``). On the 1.0 V rail, sel33 stayed above LOWEST100 V and sel18
-below HIGHEST100 in every sample, so the latch was never pulled. Over the other four rails the
-lowest chosen gate was LOWESTALL V, close to the turning levels, where the gate sags before the
-latch turns (failures below).
+counts do (``build/runs2/probe``, decks made by its ``make_probe.py``). On the 1.0 V rail sel33
+stayed above 3.298 V and sel18 below 0.2 mV in every sample, so the latch was never pulled. Over the
+other four rails the lowest chosen gate was 2.88 V (sample 26, 2.9 V rail), close to a turning
+level, where the gate sags before the latch turns (see the last failure below).
 
 Failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
