@@ -1533,12 +1533,12 @@ Results
 
 The rows for tt, slow and fast are from ``signoff sim signoff/lawful_rail.toml range_sweep rail_sag
 range_ramp --corner tt,slow,fast -j 2`` (run folder ``build/runs2/final_corners``), on the present
-circuit. The four crossings are from ``signoff sim benches/blocks.toml divider_collapse range_sweep
-range_ramp rail_sag --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives``
-(``build/runs/final_b``), taken before the rail detector was added and the reference lowered to
-0.34 uA, and were not run again. All runs are on the schematic, without mismatch, and every row
-passed. The margins are the worst of the four rails from 1.62 to 3.6 V, and the rail current the
-largest of the five rails.
+circuit. The four crossings are from ``signoff sim benches/blocks.toml range_sweep range_ramp
+--corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 2``
+(``build/runs2/crossings``). Both runs are on the schematic, without mismatch, and every row passed.
+The rail sag bench at the crossings was last run before the rail detector was added
+(``build/runs/final_b``, no misses). The margins are the worst of the four rails from 1.62 to
+3.6 V, and the rail current the largest of the five rails.
 
 .. list-table::
    :header-rows: 1
@@ -1568,48 +1568,48 @@ largest of the five rails.
      - 0.55
      - 3.00
    * - cold_high
-     - 0.214
-     - 0.283
+     - 0.178
+     - 0.261
      - 1, 1
-     - 0.68
-     - 3.00
+     - 0.48
+     - 2.99
    * - hot_low
-     - 0.262
-     - 0.326
+     - 0.240
+     - 0.303
      - 1, 1
-     - 1.00
+     - 0.84
      - 3.60
    * - slow_mos_fast_passives
-     - 0.215
-     - 0.282
+     - 0.179
+     - 0.260
      - 1, 1
-     - 0.68
+     - 0.47
      - 3.00
    * - fast_mos_slow_passives
-     - 0.261
-     - 0.326
+     - 0.240
+     - 0.304
      - 1, 1
-     - 1.00
+     - 0.85
      - 3.60
 
-The smallest take margin is 0.13 V (fast, 3.6 V rail), so range18 driven from the rail through a
-drop of less than 0.13 V still selects the 1.8 V range at every corner. The lower reference current
-leaves the pair less overdrive, which narrowed this from 0.15 V. At tt the 1.8 V range is taken
-with range18 at 1.397, 1.785, 2.713 and 3.432 V on rails of 1.62, 2.0, 2.9 and 3.6 V, and left at
-1.343, 1.725, 2.618 and 3.313 V. range18 draws at most 3.4 nA over the sweep, the charging of the
-pair's gate.
+The smallest take margin is 0.11 V (cold_high, 3.6 V rail; 0.13 V at fast), so range18 driven from
+the rail through a drop of less than 0.11 V still selects the 1.8 V range at every corner. The lower
+reference current leaves the pair less overdrive, which narrowed this from 0.15 V. At tt the 1.8 V
+range is taken with range18 at 1.397, 1.785, 2.713 and 3.432 V on rails of 1.62, 2.0, 2.9 and 3.6 V,
+and left at 1.343, 1.725, 2.618 and 3.313 V. range18 draws at most 3.4 nA over the sweep, the
+charging of the pair's gate.
 
 With the rail sagged to 2.0 V, every one of the 40 decisions read below with range18 held at 0.6,
-0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at every
-corner.
+0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at tt, slow
+and fast.
 
 On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range and holds it until
-the rail detector lets go. At tt it then takes the 1.8 V range at a rail of 1.39 V, where range18
-is within the take margin of the rail, and takes the 3.3 V range back at 1.49 V. At fast the two
-levels are 1.21 and 1.47 V, and at slow the detector lets go only once range18 is already too far
-below the rail, so the 3.3 V range is kept throughout. Every corner ends the ramp in the 3.3 V
-range. The 1.8 V range is thus held only while the rail is below its own 1.62 V trip, where reset
-is asserted in either range.
+the rail detector lets go. At tt it then takes the 1.8 V range at a rail of 1.39 V, where range18 is
+within the take margin of the rail, and takes the 3.3 V range back at 1.49 V. At fast the two levels
+are 1.21 and 1.47 V, at the four crossings 1.36 to 1.37 V and 1.47 to 1.52 V, and at slow the
+detector lets go only once range18 is already too far below the rail, so the 3.3 V range is kept
+throughout. Every corner ends the ramp in the 3.3 V range. The 1.8 V range is thus held only while
+the rail is below its own 1.62 V trip, where reset is asserted in either range.
 
 The trip does not move. ``signoff sim signoff/lawful_rail.toml trip33 trip18 --corner tt --samples
 0`` gave the same figures before the change (``build/runs/trip_before``) and after it
@@ -1627,8 +1627,8 @@ signoff/lawful_rail.toml trip33 power --corner tt --samples 0`` (``build/runs2/t
 17.80 uW (vdd 0.77, rail 15.18, vrst 1.85 uW), so the range stage now costs about 0.48 uA from the
 rail and 0.43 uA from vrst with range18 at 0 V, and the trip stayed at 2.8977 V in fast mode and
 2.8974 V in slow mode (errors of -2.34 and -2.63 mV). ``signoff sim benches/blocks.toml
-divider_collapse --corner tt`` (``build/runs2/collapse``) again gave -607.1 and -619.7 mV 100 ns into
-the collapse, -600.0 mV after 4 us and chosen gates at 3.30 V.
+divider_collapse --corner tt`` (``build/runs2/collapse``) again gave -607.1 and -619.7 mV 100 ns
+into the collapse, -600.0 mV after 4 us and chosen gates at 3.30 V.
 
 ``signoff sim benches/blocks.toml divider_static divider_step divider_kickback --corner tt``
 (``build/runs/final_divider``) gave trips of 2.9003 V and 1.6188 V, step crossings of 8.99, 4.99,
