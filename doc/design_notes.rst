@@ -1633,7 +1633,9 @@ into the collapse, -600.0 mV after 4 us and chosen gates at 3.30 V.
 ``signoff sim benches/blocks.toml divider_static divider_step divider_kickback --corner tt``
 (``build/runs/final_divider``) gave trips of 2.9003 V and 1.6188 V, step crossings of 8.99, 4.99,
 8.01 and 5.22 ns and kickback residues of -0.009 and 0.103 mV, all as recorded before, and 15.48 uW
-from the rail at 3.3 V against 13.59 uW.
+from the rail at 3.3 V against 13.59 uW. The same command with the rail detector
+(``build/runs2/divider``) gave the same trips, step crossings and kickback residues, and 15.17 uW
+from the rail.
 
 Mismatch
 ~~~~~~~~
