@@ -14,7 +14,7 @@ xbias4 vrst vrst bias_upper vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.10
 xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
-xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.34 uA with half of vrst on the gate
+xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.34 uA with half of vrst on the gate; 24 um long to pay for the rail detector
 xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low overdrive, so the tail works down to a 1.6 V rail; 16 um2 for matched fractions
 
 * range comparator on vmon
@@ -46,8 +46,8 @@ xholdpin pin_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.
 xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xholdpin
 
 * range latch on vrst
-* Only pin_high and rail_high pull it, and both fall with the rail, so the latch keeps the
-* selection and the chosen tap switch stays fully on while the rail collapses.
+* Only pin_high and rail_high pull it, and rail_low holds both low below about 1.3 V of rail, so
+* the latch keeps the selection and the chosen tap switch stays fully on while the rail collapses.
 * With vrst down, pin_high and rail_high float up from the copies' leakage and the lockout picks
 * one at random, so the pull-downs draw through a copy of the reference, which rises with the
 * sinks that settle those outputs first.
