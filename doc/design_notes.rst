@@ -1535,10 +1535,12 @@ The rows for tt, slow and fast are from ``signoff sim signoff/lawful_rail.toml r
 range_ramp --corner tt,slow,fast -j 2`` (run folder ``build/runs2/final_corners``), on the present
 circuit. The four crossings are from ``signoff sim benches/blocks.toml range_sweep range_ramp
 --corner cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 2``
-(``build/runs2/crossings``). Both runs are on the schematic, without mismatch, and every row passed.
-The rail sag bench at the crossings was last run before the rail detector was added
-(``build/runs/final_b``, no misses). The margins are the worst of the four rails from 1.62 to
-3.6 V, and the rail current the largest of the five rails.
+(``build/runs2/crossings``), and the rail sag bench at the crossings from ``signoff sim
+benches/blocks.toml rail_sag --corner
+cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 2``
+(``build/runs2/sag_crossings``). All runs are on the schematic, without mismatch, and every row
+passed. The margins are the worst of the four rails from 1.62 to 3.6 V, and the rail current the
+largest of the five rails.
 
 .. list-table::
    :header-rows: 1
@@ -1600,8 +1602,8 @@ and left at 1.343, 1.725, 2.618 and 3.313 V. range18 draws at most 3.4 nA over t
 charging of the pair's gate.
 
 With the rail sagged to 2.0 V, every one of the 40 decisions read below with range18 held at 0.6,
-0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at tt, slow
-and fast.
+0.9, 1.2 and 1.5 V (no misses), and every one read above with range18 tied to the rail, at tt,
+slow, fast and the four crossings.
 
 On the 100 us ramp with range18 at 1.2 V the divider starts in the 3.3 V range and holds it until
 the rail detector lets go. At tt it then takes the 1.8 V range at a rail of 1.39 V, where range18 is
