@@ -40,7 +40,7 @@ Ports
    * - range18
      - input
      - 0 or vmon
-     - at vmon selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
+     - at vmon (within 0.11 V) selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
        range; static
    * - vref
      - input
@@ -265,24 +265,24 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - nA
      - schematic (vref_detector bench)
    * - range18 level that takes the 1.8 V range
-     - below vmon, rails of 1.62 to 3.6 V, three corners and four crossings
-     - 0.15
-     - 0.24
-     - 0.28
+     - below vmon, worst of rails 1.62 to 3.6 V, three corners and four crossings
+     - 0.11
+     - 0.22
+     - 0.26
      - V
      - schematic (range_sweep bench)
    * - range18 level that leaves the 1.8 V range
      - below vmon, the same
-     - 
-     - 0.30
-     - 0.34
+     - 0.26
+     - 0.29
+     - 0.32
      - V
      - schematic (range_sweep bench)
    * - Range stage current from the rail
      - any range18 level, rails of 1.0 to 3.6 V, three corners and four crossings
-     - 
-     - 0.87
-     - 1.22
+     - 0.47
+     - 0.73
+     - 1.03
      - uA
      - schematic (range_sweep bench)
    * - Model trip minus transistor trip
@@ -484,17 +484,19 @@ Application notes
 
 range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, and never
 change it while the monitor runs. A comparator on vmon compares range18 with the rail itself, and the
-1.8 V range is taken only once range18 is within 0.15 to 0.28 V of the rail. It is left again once
-range18 falls 0.27 to 0.34 V below the rail. Any lower level, a floating pin pulled to a mid level
-included, selects the 3.3 V range, the higher trip, which errs toward reset. range18 draws no DC
-current, and the stage adds at most 1.2 uA to the rail at any pin level. A latch on vrst holds the
-selection and drives the tap switches, so the selected switch stays fully on while the rail
-collapses, and the latch starts in the 3.3 V range when vrst rises.
+1.8 V range is taken only once range18 is within 0.11 to 0.26 V of the rail, so range18 driven from
+the rail must drop less than 0.11 V. It is left again once range18 falls 0.26 to 0.32 V below the
+rail. Any lower level, a floating pin pulled to a mid level included, selects the 3.3 V range, the
+higher trip, which errs toward reset. range18 draws no DC current, and the stage adds at most 1.03 uA
+to the rail at any pin level. A latch on vrst holds the selection and drives the tap switches, so
+the selected switch stays fully on while the rail collapses. Below a rail of about 1.3 V (1.1 to
+1.5 V over the corners) the comparator's outputs are held low and the latch keeps its state. The
+latch starts in the 3.3 V range when vrst rises.
 
 With range18 held at 1.2 V while the rail ramps from 0 V to 3.3 V over 100 us, the 1.8 V range is
-held only between rails of 0.80 to 1.15 V (taken at 0.98 V at tt) and 1.47 to 1.54 V, below its own
-1.62 V trip, and the ramp ends in the 3.3 V range (range_ramp bench, three corners and four
-crossings). Reset is asserted in either range at those rails.
+held only between rails of 1.21 to 1.39 V and 1.47 to 1.52 V, below its own 1.62 V trip, at slow
+never, and every ramp ends in the 3.3 V range (range_ramp bench, three corners and four crossings).
+Reset is asserted in either range at those rails.
 
 reset_n is valid only while clk runs. The decisions are clocked and the debounce counts decisions,
 so with the clock stopped the monitor holds its last decision and cannot assert reset, whatever the

@@ -6,8 +6,8 @@ who worked concrete cases through it by hand. A second reading of the plan later
 (S1 to S3), a review of the first landing added five (L1 to L5), and the later landings added
 L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. A review of the signed-off
 monitor, which read the netlists, ran the circuits outside their benches and read the documents,
-added F1 to F12. Every fix below is in the design. R7, F4, F10 and F11 need none or have none yet,
-and the table gives the reason. No requirement was eased for any of them.
+added F1 to F12. Every fix below is in the design. R7, F4, F9 and F10 need none in the circuit, and
+the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ and the table gives the reason. No requirement was eased for any of them.
      - A pin held at a fixed mid level chose the 1.8 V range once the rail sagged, because the
        inverter's threshold followed vmon, so a 3.3 V system could release reset near 1.7 V.
      - serious
-     - The 1.8 V range is taken only with range18 within 0.15 to 0.28 V of the rail, and any lower
+     - The 1.8 V range is taken only with range18 within 0.11 to 0.26 V of the rail, and any lower
        level selects the 3.3 V range, the higher trip.
      - range_margin, range_hold_margin, rail_sag (range18 at 0.6, 0.9, 1.2 and 1.5 V, rail sagged
        to 2.0 V) and rail_sag_control at every corner; range_ramp
@@ -356,5 +356,9 @@ and the table gives the reason. No requirement was eased for any of them.
      - Under mismatch, at a 1.0 V rail with range18 at the rail, one of 30 samples turned the range
        latch over within 9 us, and for part of that time neither switch pair conducted.
      - medium
-     - See the design notes, "Range pin at a mid level".
-     - range_sweep with 30 samples at tt, outside CI
+     - A rail detector holds both comparator outputs low below about 1.3 V of rail (1.1 to 1.5 V
+       over the corners), where the comparator's tail is starved, so the latch is never pulled
+       there. Over 30 samples at tt every sample showed exactly one pair conducting and the chosen
+       gate at vrst.
+     - range_sweep with 30 samples at tt, outside CI (design notes, "Range pin at a mid level");
+       range rows at every corner
