@@ -938,6 +938,100 @@ The detector leaves 115 mV between its release at the slow corner (0.965 V, vrst
 bottom of the core supply range. At the fast corner the divider draws 21.7 uW from a 3.3 V rail
 against 13.6 uW at tt. The specification bounds power at typical only.
 
+Records on the present circuits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The records above predate the comparator of the stretch attempts (attempt 3 changed every device of
+the input stage, the cross pair and the sense stage) and the range stage and detectors of the
+fail-safe work. Both targets were run again on 2026-12-26 on the circuits of commit bb807db with
+``BLOCK_CORES=4`` (``make blocks`` from 21:23:29, ``make crossings`` from 21:23:30 UTC, each about
+7.5 minutes), and the comparator, evaluation and shifter benches once more at slow and fast::
+
+    signoff sim benches/blocks.toml comparator_deadzone comparator_evaluation shifter_levels \
+        shifter_detector --corner slow,fast -j 6
+
+Each record lists the checksums of ``circuits/*.spice`` as simulated. Every row was met, at tt, at
+slow and fast, and at the four crossings. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - Worst of slow and fast
+     - Worst of the crossings
+   * - comparator decision time, 2 mV beyond the threshold (ns)
+     - 1.18, 1.23
+     -
+     - 1.75 (slow_mos_fast_passives)
+   * - comparator threshold (mV)
+     - 0.0049
+     -
+     - 0.0049 (every crossing)
+   * - comparator dead zone (uV)
+     - 1
+     - 1
+     -
+   * - evaluation current after a decision (uA)
+     - 0.0044
+     - 0.050 (fast)
+     -
+   * - losing sense output, peak (mV)
+     - 0.021
+     - 0.028 (fast)
+     -
+   * - shifter release and assert (ns)
+     - 1.59, 1.85
+     - 2.05, 2.15 (slow)
+     - 2.16, 2.26 (slow_mos_fast_passives)
+   * - shifter current from vrst (nA)
+     - 125.6
+     - 231.1 (slow)
+     - 177.6 (hot_low)
+   * - shifter's vdd detector, release and assert (V)
+     - 0.858, 0.796
+     - 0.965, 0.915 (slow)
+     -
+   * - trip from the divider ratio, 3.3 V and 1.8 V range (V)
+     - 2.9003, 1.6188
+     -
+     -
+   * - tap crossing, near and full 3.3 V range steps (ns)
+     - 4.99, 8.99
+     -
+     - 5.57, 9.85 (hot_low)
+   * - highest vtap - vrefc after a 3.3 V range crossing (mV)
+     - -8.72
+     -
+     - -3.21 (hot_low)
+   * - kickback residue, 3.3 V and 1.8 V range (mV)
+     - -0.009, 0.103
+     -
+     -
+   * - range sweep, fewest and most pairs conducting
+     - 1, 1
+     -
+     - 1, 1
+   * - range take and hold margins (V)
+     - 0.223, 0.287
+     -
+     - 0.240, 0.304
+   * - vrst detector trip, DC (V)
+     - 1.707
+     -
+     - 1.146 to 2.280
+   * - vrst detector trip less the tap switch's turn-on (V)
+     - 0.450
+     -
+     - 0.022 (hot_low)
+   * - vref detector level, DC (V)
+     - 0.425
+     -
+     - 0.289 to 0.554
+
+The comparator decided in 1.18 and 1.23 ns at tt, against 1.18 and 1.24 ns in the third run above,
+and the dead zone stays at the first step of its search at tt, slow and fast.
+
 Own measurement of LU.b and wide-line spacing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

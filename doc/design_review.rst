@@ -89,12 +89,15 @@ the table gives the reason. No requirement was eased for any of them.
      - serious
      - The output stage switches well below an ordinary inverter's threshold, and the cross pair keeps the
        losing node above it.
-     - function at every corner, decision_time, and the comparator dead-zone bench run at each corner
+     - function and decision_time at every corner in CI; the dead-zone bench at tt, slow and fast on
+       the present comparator (make blocks and its slow and fast run, circuits of commit bb807db,
+       design notes, "Records on the present circuits"), outside CI
    * - R12
      - The whole comparator's offset is larger than the input pair's (3 mV against 2.1 mV for 8 um²).
      - serious
-     - Input pair of about 16 um² per device.
-     - the trip rows' 30 mismatch samples
+     - Input pair of about 16 um² per device (32 um² since the stretch attempts).
+     - the trip rows' 30 mismatch samples at every corner in CI, on the extracted core of the present
+       comparator
    * - R13
      - A 50 MHz ripple locked to the 10 MHz clock never puts a supply edge inside the decision, and the
        ripple was not centred on the corner supply.
@@ -175,7 +178,9 @@ the table gives the reason. No requirement was eased for any of them.
      - A vrst detector holds the debounce block's reset until vrst passes two hv thresholds, above the
        level at which the tap switches conduct. Five more orders, a 100 us vdd ramp and vrst rising
        under a live core are run at every corner.
-     - powerup_order, powerup_vrst, powerup_vrst_live, powerup_ramp at every corner
+     - powerup_order, powerup_vrst, powerup_vrst_live, powerup_ramp at every corner in CI, on the
+       whole monitor with the extracted core; the detector's own trip in vrst_detector and
+       vrst_release (F4)
    * - L5
      - The sense pmos of the losing side conducted into its hold device through the whole evaluation
        phase, 3.1 uA at tt and 9.8 uA at fast with 2 mV at stiff inputs.
@@ -183,7 +188,9 @@ the table gives the reason. No requirement was eased for any of them.
      - A cut pmos in series with each sense pmos, gated by the other side's output, opens once the
        winning side has risen. The evaluation current is below 0.1 uA at every corner and the losing
        output peaks below 1 mV against a driver threshold of 0.56 to 0.69 V.
-     - ``benches/comparator_evaluation.sp`` at tt, slow and fast; power; decision_time
+     - ``benches/comparator_evaluation.sp`` at tt, slow and fast on the present comparator (make blocks
+       and its slow and fast run, circuits of commit bb807db), outside CI; power and decision_time
+       in CI
    * - L6
      - The trip search stepped the rail from up to 0.26 V above the level under test. After such a
        step and four fast-mode cycles the fast-mode trips read 1.7 mV higher than those of a rail
@@ -223,8 +230,9 @@ the table gives the reason. No requirement was eased for any of them.
      - The power bench set its 1 us period ahead of the include that sets the fast-mode period, so
        the later value held and the power row measured the monitor in fast mode.
      - minor
-     - The slow-mode period is set after the include. The limit was met in both modes.
-     - power at tt
+     - The slow-mode period is set after the include. The limit was met in both modes. The bench
+       prints its clock period, held by a row (F6).
+     - power and power_clock_period at tt in CI, on the whole monitor with the extracted core
    * - M1
      - The compensated divider makes the tap lead the rail (9.9 ns on a 1 V/us ramp at tt, 14.3 ns
        at slow), which a first-order lag can't represent, so a fitted time constant came out
