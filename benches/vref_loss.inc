@@ -14,6 +14,8 @@ let half_rst = vrst_value / 2
 
 set level_text = "-1"
 dc vrefsource 0 0.7 1m
+* a failed meas keeps the value set before it
+let level_found = -1
 meas dc level_found find v(vref) when v(vref_ok)=half rise=1
 set level_text = "$&level_found"
 setplot const
@@ -60,11 +62,14 @@ if reached ge 7u * 0.9999
   set before_text = "$&before"
   meas tran after find v(reset_n) at=7u
   set after_text = "$&after"
+  let leave = -1
+  let low_at = -1
   meas tran leave when v(vref)=0.59 fall=1 td=2.9u
   set leave_text = "$&leave"
   meas tran low_at when v(reset_n)=half_rst fall=1 td=2.9u
   set low_text = "$&low_at"
   if level gt 0
+    let cross = -1
     meas tran cross when v(vref)=$&level fall=1 td=2.9u
     set cross_text = "$&cross"
   end

@@ -2374,8 +2374,14 @@ The patch ``vref_detector_sense_on_vdd.patch`` puts the gates of the sense stack
 to 3.3 V at 2.3 us with vref at 0.27 V and the rail 400 mV below its trip, which is the failure that
 the detector removes (``signoff sim signoff/lawful_rail.toml vref_loss --corner tt --out
 build/runs/fault_vref``). The level search found no level there, so ngspice reported a failed
-measure and the sign-off command voided the run, and both rows were left without a value, which
-fails them. The patch has no [[fault]] entry, to keep the three corners of this bench out of CI.
+measure and the sign-off command voided the run, and both rows were left without a value.
+
+The bench now sets each of its searched measures (level_found, leave, low_at, cross) to -1 before
+its ``meas``, which keeps that value when it finds nothing, and lists them under ``may_fail``, so a
+detector that never trips gives figures and misses rather than a voided run. The patch is a
+[[fault]] against vref_held. Run by hand on a copy with the patch applied (``signoff sim
+signoff/lawful_rail.toml vref_loss --corner tt``, folder ``build/runs/fault_vref3`` of that copy),
+vref_held read 1 miss, and the unpatched deck gave the figures above.
 
 The time to reset is set by the detector's load current charging the sense node and the long load
 stack, about a microsecond. It is well beyond the 400 ns response to a rail step, and while it
