@@ -17,10 +17,10 @@ build/logic/bod_debounce.json: rtl/bod_debounce.sv flow/synth.tcl
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c flow/synth.tcl -- build/logic
 
-build/logic/bod_debounce.spice: build/logic/bod_debounce.json flow/spice_netlist.tcl $(KIT_CELLS)
+build/logic/bod_debounce.spice: build/logic/bod_debounce.json flow/spice_netlist.tcl flow/yosys_netlist.tcl $(KIT_CELLS)
 	tclsh flow/spice_netlist.tcl $< $(KIT_CELLS) $@
 
-build/logic/bod_debounce_digital.spice: build/logic/bod_debounce.json flow/digital_netlist.tcl $(KIT_CELLS) $(KIT_LIBERTY)
+build/logic/bod_debounce_digital.spice: build/logic/bod_debounce.json flow/digital_netlist.tcl flow/yosys_netlist.tcl $(KIT_CELLS) $(KIT_LIBERTY)
 	tclsh flow/digital_netlist.tcl $< $(KIT_CELLS) $(KIT_LIBERTY) $@
 
 demo: all

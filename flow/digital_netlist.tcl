@@ -1,7 +1,7 @@
 # writes the mapped Yosys netlist as ngspice XSPICE digital gates, keeping as kit transistors every
 # cell that reads clk, below or brownout or drives brownout; the pins that the gates stand for load
 # each boundary net as the kit's capacitance, from the Liberty like the gates' delays
-package require json
+source [file join [file dirname [info script]] yosys_netlist.tcl]
 
 lassign $argv json_file cell_spice liberty_file out_file
 
@@ -9,18 +9,6 @@ set kept_ports {clk below brownout}
 
 # inv_1, nand2_1 and nor2_1 tied input to output sit at 0.50 to 0.52 of vdd at tt, slow and fast
 set switching_fraction 0.5
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spice_name {name} {
-    regsub -all {[^A-Za-z0-9_]} [string trimleft $name \\] _ name
-    return [string tolower $name]
-}
 
 # logic of each kit cell used, as XSPICE gates; Y is the output, t1 and t2 are inner nets
 set cell_logic {
@@ -38,12 +26,7 @@ set cell_logic {
     sg13g2_dfrbpq_1 {{d_inverter RESET_B t1} {d_dff {D CLK null t1} Q}}
 }
 
-# pin order of every kit cell
-foreach line [split [read_file $cell_spice] \n] {
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
-        set pin_order($cell) [string trim $pins]
-    }
-}
+read_pin_orders $cell_spice pin_order
 
 # Liberty: input pin capacitance, and for each output the first row (fastest input slew) of each
 # delay and transition table, in ns against load in pF
@@ -127,43 +110,8 @@ proc arc_time {cell pin table load {type ""}} {
 
 read_liberty $liberty_file
 
-set design [json::json2dict [read_file $json_file]]
-set tops {}
-dict for {name module} [dict get $design modules] {
-    if {[dict exists $module attributes top]} {
-        lappend tops $name
-    }
-}
-if {[llength $tops] != 1} {
-    error "expected one top module, found [llength $tops]"
-}
-set top [lindex $tops 0]
-set module [dict get $design modules $top]
-
-# a name for every bit, ports first
-set port_names {}
-foreach {name port} [dict get $module ports] {
-    set bits [dict get $port bits]
-    if {[llength $bits] != 1} {
-        error "port $name is [llength $bits] bits wide"
-    }
-    set bit_name([lindex $bits 0]) [spice_name $name]
-    lappend port_names [spice_name $name]
-}
-foreach {name net} [dict get $module netnames] {
-    set bits [dict get $net bits]
-    set index 0
-    foreach bit $bits {
-        if {![info exists bit_name($bit)]} {
-            if {[llength $bits] == 1} {
-                set bit_name($bit) [spice_name $name]
-            } else {
-                set bit_name($bit) [spice_name ${name}_$index]
-            }
-        }
-        incr index
-    }
-}
+lassign [read_top $json_file] top module
+set port_names [name_bits $module bit_name]
 
 # every cell with its pins by net, and whether it stays on transistors
 set cells {}
