@@ -130,7 +130,7 @@ Electrical characteristics
 The figures come from three kinds of simulation, each named in the table: the extracted core
 (bod_core drawn and extracted, capacitance only, with the rest of the monitor as schematic with wire
 estimates and the logic as the kit's standard-cell transistors), the schematic, and the model. Unless
-a row says otherwise they are from the sign-off run of CI on commit 8f67a06 (``.ci/run``, which runs
+a row says otherwise they are from the sign-off run of CI on commit b7d9cf0 (``.ci/run``, which runs
 ``signoff run signoff/lawful_rail.toml`` and ``signoff run signoff/lawful_rail_core.toml``). Trip
 errors are each sample's own falling trip minus the nominal trip, over 30 fixed-seed mismatch
 samples at each of the three corners (90 in all), and typ is their mean.
@@ -154,23 +154,23 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - design (24/116 of the rail equals 0.6 V)
    * - Trip error, 3.3 V range
      - fast mode, 90 samples
-     - -26.7
-     - -2.1
-     - 17.3
+     - -27.7
+     - -2.7
+     - 14.5
      - mV
      - extracted core
    * - Trip error, 3.3 V range
      - slow mode, 90 samples
-     - -24.6
-     - -1.9
-     - 16.7
+     - -26.2
+     - -2.8
+     - 13.7
      - mV
      - extracted core
    * - Trip error at 3 sigma, 3.3 V range
-     - fast mode, worst corner (fast)
-     - -28.3
+     - fast mode, worst of three corners (slow low, fast high)
+     - -28.5
      -
-     - 29.3
+     - 26.2
      - mV
      - extracted core
    * - Falling trip, 1.8 V range
@@ -182,23 +182,23 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - design (43/116 of the rail equals 0.6 V at 1.6186 V)
    * - Trip error, 1.8 V range
      - fast mode, 90 samples
-     - -12.2
-     - -2.4
-     - 15.9
+     - -19.1
+     - -2.9
+     - 10.9
      - mV
      - extracted core
    * - Trip error, 1.8 V range
      - slow mode, 90 samples
-     - -11.5
-     - -1.7
-     - 15.3
+     - -17.7
+     - -2.4
+     - 9.9
      - mV
      - extracted core
    * - Trip error at 3 sigma, 1.8 V range
      - fast mode, worst corner (fast)
-     - -17.6
+     - -18.8
      -
-     - 15.9
+     - 16.3
      - mV
      - extracted core
    * - Hysteresis
@@ -297,7 +297,8 @@ samples at each of the three corners (90 in all), and typ is their mean.
 
    Trip error of every mismatch sample at each corner, fast mode, extracted core, with the mean and
    3 sigma bounds and the limits (CI run of commit 8f67a06, ``make plots`` on that run's
-   ``spec/values.csv`` and the sample logs beside it).
+   ``spec/values.csv`` and the sample logs beside it). The plot has not been drawn again from the
+   CI run of b7d9cf0, whose samples are other mismatch draws because the divider gained devices.
 
 The decision time and the detector trip are from runs without mismatch. The trip rows and the
 divider bench use the kit's res, cap and hbt corners with the MOS corner (high-resistance passives
@@ -420,22 +421,22 @@ Power
      - Source
    * - vdd
      - 3.3 V range, rail at 3.3 V, slow mode (1 MHz), tt
-     - 0.77
+     - 0.79
      - uW
      - extracted core
    * - vmon
      - the same
-     - 13.60
+     - 15.18
      - uW
      - extracted core
    * - vrst
      - the same
-     - 0.43
+     - 1.85
      - uW
      - extracted core
    * - Total
      - the same
-     - 14.79
+     - 17.82
      - uW
      - extracted core
    * - Total, fast mode (10 MHz)
@@ -444,15 +445,17 @@ Power
      - uW
      - extracted core
 
-The slow-mode figures are from the CI run of commit 8f67a06, and the fast-mode total from the CI run
-of commit d5cd087, in which the power bench ran the fast clock by mistake (design notes, "Power bench
-ran in fast mode"). The divider draws most of the
-power, in proportion to the square of the rail.
+The slow-mode figures are from the CI run of commit b7d9cf0, and the fast-mode total from the CI run
+of commit d5cd087, before the range stage and the detectors, in which the power bench ran the fast
+clock by mistake (design notes, "Power bench ran in fast mode"). The string draws most of the power,
+in proportion to the square of the rail. The range stage adds about 0.5 uA from the rail and 0.43 uA
+from vrst, and the detectors a few tens of nA each.
 
 .. figure:: plots/power.png
 
    Power against the rail in both ranges, slow mode, tt, extracted core (``make curves``, record
-   ``build/records/power_curve.txt``, circuits of commit 05a2758).
+   ``build/records/power_curve.txt``, circuits of commit 05a2758, before the range stage and the
+   detectors; not drawn again).
 
 Noise
 -----
@@ -474,9 +477,10 @@ Area and layout
    common-centroid (``make layout-plot``).
 
 bod_core covers 13689 um² (118.5 um by 115.6 um) and passes DRC and LVS in the core configuration of the
-CI run of commit 8f67a06. The divider, the vrst detector and the debounce logic are not drawn. The
-divider's devices take about 10100 um² (8625 um² of rhigh in the string and its replica, 1057 um² of
-cmim), as summed from its netlist, before spacing. The stock OpenROAD flow placed the debounce
+CI run of commit b7d9cf0. The divider, both detectors and the debounce logic are not drawn. Before
+the range stage, the divider's devices took about 10100 um² (8625 um² of rhigh in the string and its replica, 1057 um² of
+cmim), as summed from its netlist, before spacing. The range stage adds about 480 um² of gate
+and 13.5 um² of cmim. The stock OpenROAD flow placed the debounce
 logic's 29 cells in a 120 um by 120 um core, which the flow's power grid needs rather than the cells.
 
 Application notes
@@ -534,7 +538,7 @@ Real-number model
 
 ``model/bod_monitor_model.sv`` has the ports of the monitor, with vmon, vref and the supplies as
 ``real``. It reads its parameters as plusargs and stops with the parameter's name if one is missing
-or not a number. The values at tt, from the model bench of the CI run of commit 8f67a06, are:
+or not a number. The values at tt, from the model bench of the CI run of commit b7d9cf0, are:
 
 .. list-table::
    :header-rows: 1
@@ -564,8 +568,8 @@ or not a number. The values at tt, from the model bench of the CI run of commit 
      - vdd below which reset_n is low (V)
      - 0.794018
 
-Two more plusargs, ``+bod_vrst_trip_v`` (1.7073 V at tt) and ``+bod_vref_level_v`` (0.42528 V at
-tt), give the levels of the vrst detector and of the reference-loss detector, each measured by the
+Two more plusargs, ``+bod_vrst_trip_v`` (1.70732 V at tt) and ``+bod_vref_level_v`` (0.425276 V
+at tt), give the levels of the vrst detector and of the reference-loss detector, each measured by the
 model bench on its detector's own deck. The model holds reset while vref is below the latter.
 
 The tap time constant is zero because the compensated divider leads the rail by about 10 ns rather
@@ -577,6 +581,6 @@ it does not model the comparator at a low core supply.
 Open limits
 -----------
 
-Every row of the specification is met in the CI run of commit 8f67a06, including the stretch bound
-of ±40 mV on the 3.3 V range trip error (worst 3 sigma bound 29.3 mV), and no limit is open. The
+Every row of the specification is met in the CI run of commit b7d9cf0, including the stretch bound
+of ±40 mV on the 3.3 V range trip error (worst 3 sigma bound 28.5 mV), and no limit is open. The
 noise above is an estimate and is not part of any row.

@@ -591,6 +591,136 @@ quarters: without them a 2 us window of the ripple bench took 23 s against 102 s
 charge tolerance sets the number of time points (see "Charge tolerance and step caps of the whole
 monitor").
 
+Run times with the fail-safe circuits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit b7d9cf0 (``.ci/run`` on a clean clone with an empty HOME, on the 8-core machine,
+started 21:41:54 UTC) carries the lighter benches (see "Lighter sign-off benches") and the range
+stage, the rail detector, both detectors' benches and the reference-loss detector. Its spec group
+took 2798 s and, summed as above from each run's deck and log times, 349 core-minutes over the
+deck benches, with 6.6 more for the model bench and 1.6 for the flow (47 s on two cores). The range
+sweep and range ramp did not run in it (the sign-off command stopped their rows, whose reason was
+missing), and take about 3 core-minutes at the three corners (``make blocks``). The bar of 200
+core-minutes is not met, and the spec group takes more than the 316 core-minutes of the CI run of
+8f67a06. The table gives the minutes of each run (the median for the trip rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - slow (min)
+     - fast (min)
+     - Core-minutes, three corners
+   * - trip33, one sample (median)
+     - 0.76
+     - 0.55
+     - 0.55
+     - 57.5
+   * - trip18, one sample (median)
+     - 0.52
+     - 0.50
+     - 0.52
+     - 46.5
+   * - ripple33
+     - 17.2
+     - 16.3
+     - 17.2
+     - 50.7
+   * - ripple18
+     - 16.6
+     - 16.6
+     - 16.8
+     - 50.0
+   * - function
+     - 9.9
+     - 9.2
+     - 9.8
+     - 28.8
+   * - collapse
+     - 8.1
+     - 7.6
+     - 8.0
+     - 23.8
+   * - powerup
+     - 5.8
+     - 6.0
+     - 6.4
+     - 18.2
+   * - powerup_ramp
+     - 4.9
+     - 4.6
+     - 5.3
+     - 14.9
+   * - response
+     - 5.1
+     - 4.8
+     - 4.8
+     - 14.7
+   * - rail_sag (new)
+     - 4.2
+     - 4.1
+     - 4.3
+     - 12.6
+   * - powerup_vrst
+     - 2.1
+     - 1.9
+     - 2.1
+     - 6.1
+   * - powerup_vrst_live
+     - 1.9
+     - 1.6
+     - 2.3
+     - 5.8
+   * - decision
+     - 2.0
+     - 2.0
+     - 2.0
+     - 6.0
+   * - vref_loss (new)
+     - 2.0
+     - 1.9
+     - 2.0
+     - 5.9
+   * - vrst_release (new)
+     - 1.4
+     - 1.4
+     - 1.4
+     - 4.2
+   * - power
+     - 1.4
+     -
+     -
+     - 1.4
+   * - vref_detector (new)
+     - 0.3
+     - 0.3
+     - 0.3
+     - 1.0
+   * - divider
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.5
+   * - vrst_detector (new)
+     - 0.0
+     - 0.1
+     - 0.0
+     - 0.1
+
+The new benches cost about 27 core-minutes with the range sweep and ramp. The rest of the growth is
+in the benches that hold the divider. One nominal trip33 run at tt with the divider of commit
+c97c605 took 40 s, and with the present divider 52 s, the two side by side on the otherwise loaded
+machine (``signoff sim signoff/lawful_rail.toml trip33 --corner tt --samples 0`` in two copies of
+the tree, 22:31 UTC), with the same trips. The run with the present divider printed 1922 warnings
+from the rhigh units of the string that a voltage exceeds the model's vmax, and the other none,
+which points to Newton iterates far from the solution in the operating points that every transient
+of the trip search solves anew, now that the range stage's bias and latch are in the matrix. This
+was not traced further. The ripple benches, which keep the logic's transistors and hold the divider
+and the reference-loss detector, grew from 11 to 17 minutes a run. The narrow trip search and the
+digital logic took off what "Lighter sign-off benches" records, and the new circuits put more than
+that back. The bar stays open in ``signoff/pending``.
+
 Block benches and the crossings of the ranges
 ---------------------------------------------
 
