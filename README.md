@@ -131,8 +131,8 @@ detector whose sense gates sit on vdd (vref_held), the divider's 3.3 V tap one u
 (divider_ratio_33, a figure that the model bench also prints) and a release count compared one too
 high in the debounce logic (logic_bench). The monitor's configuration ended SIGNOFF FAIL in that run,
 because the sign-off command did not measure the range sweep and ramp rows, whose reason for running
-without a core supply was missing; every other row was met. The reason is now given, and the CI run
-of the commit that adds it is recorded in the design notes where it finished within the session.
+without a core supply was missing; every other row was met. Commit c7aeb4f gives that reason. Its
+own CI run was started on a clean clone, and its outcome is not recorded here.
 The run took 55.6 minutes on 8 cores, and its spec group about 360 core-minutes against a bar of
 200, which stays open in `signoff/pending` (design notes, bench run times). `make test` prints that
 list first.
