@@ -2,6 +2,6 @@ whole monitor through power-up, dips, collapses, a range change and loss of the 
 .param range18=0 period=100n
 .include ../circuits/bod_monitor.spice
 * the debounce block's inner cells as digital gates, por_n low whenever vdd is below its corner
-.include ../build/logic/bod_debounce_digital.spice
+.include debounce_digital.inc
 .include function.inc
 .end

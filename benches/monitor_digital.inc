@@ -2,5 +2,5 @@
 * as XSPICE digital gates, and its cells on clk, below and brownout stay transistors (design notes,
 * "Debounce logic as digital gates")
 .include ../circuits/bod_monitor.spice
-.include ../build/logic/bod_debounce_digital.spice
+.include debounce_digital.inc
 .include monitor_bench.inc

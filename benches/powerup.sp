@@ -3,7 +3,7 @@ whole monitor through the supply orders other than vrst, rail, vdd
 .include ../circuits/bod_monitor.spice
 * the debounce block's inner cells as digital gates: por_n stays low until vdd has been at its
 * corner for 0.5 us in every case (design notes, "Debounce logic as digital gates")
-.include ../build/logic/bod_debounce_digital.spice
+.include debounce_digital.inc
 
 * cases: five orders of vrst, vdd and the rail, then vrst rising over 10 us with vdd and the
 * rail up, once before por_n rises and once after release

@@ -3,7 +3,7 @@ whole monitor with vdd ramping over 100 us after vrst and the rail, slow mode
 .include ../circuits/bod_monitor.spice
 * the debounce block's inner cells as digital gates: por_n stays low until vdd has been at its
 * corner for 0.5 us (design notes, "Debounce logic as digital gates")
-.include ../build/logic/bod_debounce_digital.spice
+.include debounce_digital.inc
 
 .control
 * one case; vectors of two because ngspice cannot index a vector of one

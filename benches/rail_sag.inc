@@ -1,5 +1,6 @@
 * divider and drawn core as in the trip search, fast mode; the rail falls from 3.3 V to 2.0 V
-* over 1 us from 2 us on, and range18 is held at pin_level through 1k, or tied to the rail
+* over 1 us from 1 us on, and range18 is held at pin_level through 1k, or tied to the rail
+.options klu
 .param pin_level=0.6 tied=0 period=100n
 xdivider vmon range18 vref_in vtap vrefc vrst 0 bod_divider
 xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
@@ -12,7 +13,7 @@ vrst vrst 0 {vrst}
 vref vref 0 0.6
 rref vref vref_in 1k
 
-vmonsource monsource 0 pwl(0 3.3 2u 3.3 3u 2.0)
+vmonsource monsource 0 pwl(0 3.3 1u 3.3 2u 2.0)
 rmonsource monsource vmon 10
 vpin pinsource 0 {pin_level}
 rpin pinsource range18 {tied ? 1g : 1k}
@@ -29,9 +30,9 @@ set num_threads=1
 save v(below)
 setplot const
 
-* decisions read at each falling clock edge from 4 us to 8 us, 1 us after the rail settles
-let first_edge = 4u + clock_period / 2
-let stop_time = 8u
+* decisions read at each falling clock edge from 3 us to 7 us, 1 us after the rail settles
+let first_edge = 3u + clock_period / 2
+let stop_time = 7u
 let max_step = clock_period / 50
 let levels = vector(5)
 let levels[0] = 0.6

@@ -1,10 +1,14 @@
 * falling trip search on the node named by decision_node, fast mode, then slow mode
-* where slow_search is 1; the rail steps down to each level from 20 mV above it
+* where slow_search is 1; the rail steps down to each level from 20 mV above it. The deck defines
+* the rail's source as vmon pwl(0 {start} {t_step} {start} {t_step + 10n} {level}) and the clock's
+* period by the parameter period, fast mode's 100 ns
 .csparam nominal={nominal}
 .csparam span={span}
 .csparam slow_search={slow_search}
 .csparam fast_period=100n
 .csparam slow_period=1u
+.csparam step_at={t_step}
+.csparam step_end={t_step + 10n}
 
 .control
 setplot const
@@ -36,6 +40,7 @@ let step = 0
 let stopped = 0
 let moved_low = 0
 let moved_high = 0
+let deck_period = fast_period
 while step lt 40 and (phase lt 4 or phase eq 5) and stopped eq 0
   * the transient ends just after the second sample, before the falling clock edge has
   * moved anything
@@ -43,10 +48,15 @@ while step lt 40 and (phase lt 4 or phase eq 5) and stopped eq 0
   let sample_one = (settle_cycles + 0.5) * period
   let sample_two = (settle_cycles + 1.5) * period
   let start = level + 0.02
-  alterparam level = $&level
-  alterparam start = $&start
-  alterparam period = $&period
-  reset
+  * the clock period is a parameter of the deck, read anew by a reset at the first transient of
+  * each mode; every other transient only alters the rail's source, so that its operating point
+  * starts from the last solution and the deck is not read again (a quarter of the run time)
+  if period ne deck_period
+    alterparam period = $&period
+    reset
+    let deck_period = period
+  end
+  alter @vmon[pwl] = [ 0 $&start $&step_at $&start $&step_end $&level ]
   let print_step = period / 50
   * steps capped at a 50th of the period; against a 200th this moved no trip by more than one
   * search step and halved the run time

@@ -4,7 +4,7 @@ vref detector, por gate, debounce and core with vref low or lost
 .include ../circuits/bod_core.spice
 * the debounce block's inner cells run as XSPICE gates, and its cells on clk, below and brownout
 * stay transistors (design notes, "Debounce logic as digital gates")
-.include ../build/logic/bod_debounce_digital.spice
+.include debounce_digital.inc
 
 * The divider is left out. Its replica carries no current, so vrefc follows vref, and the rail is
 * represented by its tap, set by each case. vref reaches the detector and the comparator through

@@ -1772,7 +1772,7 @@ current. The take and hold levels are where sel18 passes half of vrst.
 
 ``benches/rail_sag.sp`` drives the divider and the drawn core, as in the trip search, in fast mode.
 The rail falls from 3.3 V to 2.0 V over 1 us, and the decision on ``below`` is read at each falling
-clock edge from 4 to 8 us (40 decisions) with range18 held at 0.6, 0.9, 1.2 and 1.5 V and, as a
+clock edge over the 4 us that start 1 us after the rail settles (40 decisions) with range18 held at 0.6, 0.9, 1.2 and 1.5 V and, as a
 control, tied to the rail. The debounce asserts after two consecutive decisions below, which its own
 bench shows, so the logic is left out.
 
@@ -2061,10 +2061,11 @@ Time points added by XSPICE
 One case of the collapse bench at tt took 5748 time points with the transistor logic and 8663 with
 the digital form, most of the increase within 2.5 ns of the clock edges. The transistor deck with one
 added XSPICE bridge, on a constant node and so never switching, took 9934 points, so the presence of an
-event-driven instance alone costs the extra points. Where inside ngspice they arise was not traced. Equal
+event-driven instance alone costs the extra points. Equal
 flip-flop delays with 1 ps gates, 100 ps bridge delays or no load capacitors changed the count by at
 most 6%. The digital form still takes less than half the
-time of the transistor form, because each point costs about a third as much.
+time of the transistor form, because each point costs about a third as much. The cause, found
+later, is ngspice's own rule for XSPICE instances (see "Step control with XSPICE gates").
 
 Run times and figures after the changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2202,6 +2203,106 @@ moved by at most 0.5 mV (for example -85.7 against -86.2 mV in the fourth supply
 release came at the same check. powerup_vrst, which keeps the transistors but now reads its circuit afresh
 before its one case, missed nothing at tt, and with the planted detector fault applied it missed one
 release at tt and at slow (``build/runs/fault_vrst``, ``fault_vrst_slow``).
+
+Sign-off time, second attempt
+-----------------------------
+
+The CI run of commit b7d9cf0 left the spec group at about 360 core-minutes against a bar of 200
+(see "Run times with the fail-safe circuits"). Three changes followed, none of which touches a
+circuit or a window that a row names.
+
+Trip search without re-reading the deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search set its level by ``alterparam`` and then called ``reset`` before every transient, so
+ngspice read the whole deck again and found each operating point from the start. It now alters the
+rail's PWL source in place (``alter @vmon[pwl]``) and calls ``reset`` only when the clock period
+changes, at the first transient of each mode. The sampled instance and every other parameter stay
+as they were read. One nominal trip33 run at tt (the deck that ``signoff sim`` writes, run alone by
+ngspice) took 44 s before and 32 s after, with the same trips (2.89766 V fast mode, 2.89738 V slow
+mode). The response and ripple benches, which run the same search on the whole monitor, found
+the same rail at tt (ripple33 2.91766 V) and the same four reset times within 10 ps.
+
+The divider and core deck of the trip search and the rail sag bench now use ngspice's KLU solver.
+Sparse 1.3 spent a sixth more time on the divider with its range stage, and with the divider of
+commit c97c605 the two solvers took the same time. The nominal trip33 run took 26 s with KLU. On the
+ripple deck KLU was far slower (a 4.2 us window took more than 1155 s against 207 s), so every
+whole-monitor deck keeps Sparse 1.3.
+
+Samples 1 to 10 of trip33 and trip18 at tt, slow and fast (``signoff sim signoff/lawful_rail.toml
+trip33 trip18 --corner tt,slow,fast --samples 10 -j 6``) gave the trips of the CI run of commit
+c7aeb4f in 59 of the 60 runs. In trip18 at fast, sample 9, the fast-mode trip moved one search step
+(1.61656 to 1.61594 V) and the slow-mode trip 0.12 mV (1.61666 to 1.61678 V). The same deck with
+Sparse 1.3 gave the former figures, so the solver's rounding decides that sample's last decision,
+which lies within a fraction of a search step of the threshold.
+
+Step control with XSPICE gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run with the digital form of the debounce logic printed "Reducing trtol to 1 for xspice 'A'
+devices". ngspice lowers the truncation-error factor of the whole circuit from 7 to 1 whenever an
+XSPICE instance is present, unless the control variable ``xtrtol`` gives another value. That is the
+cause of the added time points (see "Time points added by XSPICE"). ``benches/debounce_digital.inc``
+includes the digital form and sets ``xtrtol`` to 7, so the analog part of these benches has the
+step control of every bench without gates. The collapse bench at tt took 743 s of CPU before and
+493 s after, its last case 11314 and 6762 time points, with no miss in either.
+
+Rail sag window
+~~~~~~~~~~~~~~~
+
+The rail sag bench now lets the rail fall at 1 us in place of 2 us, and reads its 40 decisions from
+3 to 7 us. The first microsecond covers the range latch's start and the comparator's first
+decisions at 3.3 V.
+
+Figures at tt
+~~~~~~~~~~~~~
+
+Every changed bench ran once at tt after the changes (``signoff sim signoff/lawful_rail.toml
+BENCH --corner tt``, four to six runs at once on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (CI run of c7aeb4f)
+     - After
+     - Run time after (s)
+   * - function fails
+     - 0
+     - 0
+     - 323
+   * - collapse misses
+     - 0
+     - 0
+     - 388
+   * - powerup, powerup_ramp, powerup_vrst_live misses
+     - 0, 0, 0
+     - 0, 0, 0
+     - 184, 189, 52
+   * - response reset_ns, worst of four
+     - 255.957
+     - 255.966
+     - 249
+   * - vref_loss loss_ns
+     - 1282.57
+     - 1282.7
+     - 89
+   * - vrst_release trip (V), misses
+     - 1.70726, 0
+     - 1.7073, 0
+     - 62
+   * - rail_sag, rail_sag_control
+     - 0, 0
+     - 0, 0
+     - 197
+   * - ripple33 rail (V), false resets
+     - 2.91766, 0
+     - 2.91766, 0
+     - 1317
+
+The highest reset_n above a tenth of vrst in the powerup windows moved by at most 0.8 mV (powerup_ramp,
+from -89.2 to -88.5 mV). With trtol at 1, function took 569 s, powerup 381 s, powerup_ramp 333 s and
+powerup_vrst_live 152 s in a run of six benches at once.
 
 vrst detector levels
 --------------------
