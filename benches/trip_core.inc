@@ -1,7 +1,4 @@
 * divider and core with the bench sources of the trip search
-* KLU in place of Sparse 1.3: the same trips and a sixth less time on this deck (design notes,
-* "Trip search without re-reading the deck")
-.options klu
 xdivider vmon range18 vref_in vtap vrefc vrst 0 bod_divider
 xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
 xnext below_next below vdd 0 sg13g2_inv_1

@@ -2218,23 +2218,22 @@ The search set its level by ``alterparam`` and then called ``reset`` before ever
 ngspice read the whole deck again and found each operating point from the start. It now alters the
 rail's PWL source in place (``alter @vmon[pwl]``) and calls ``reset`` only when the clock period
 changes, at the first transient of each mode. The sampled instance and every other parameter stay
-as they were read. One nominal trip33 run at tt (the deck that ``signoff sim`` writes, run alone by
-ngspice) took 44 s before and 32 s after, with the same trips (2.89766 V fast mode, 2.89738 V slow
-mode). The response and ripple benches, which run the same search on the whole monitor, found
+as they were read. The operating point of each transient still takes ngspice's gmin stepping, now
+from the last solution.
+
+Run times on this machine drift by a fifth over an hour, so only runs made side by side are
+compared. The nominal trip33 deck at tt took 34.4 s before and 29.9 s after, the two run at once
+with a third. Samples 1 to 4 of trip33 at tt, with the decks of the CI runs of b7d9cf0 and
+a2cffb6, all eight at once, took 40.1 to 42.7 s before and 36.3 to 40.0 s after. Every one gave the
+same trips. The response and ripple benches, which run the same search on the whole monitor, found
 the same rail at tt (ripple33 2.91766 V) and the same four reset times within 10 ps.
 
-The divider and core deck of the trip search and the rail sag bench now use ngspice's KLU solver.
-Sparse 1.3 spent a sixth more time on the divider with its range stage, and with the divider of
-commit c97c605 the two solvers took the same time. The nominal trip33 run took 26 s with KLU. On the
-ripple deck KLU was far slower (a 4.2 us window took more than 1155 s against 207 s), so every
-whole-monitor deck keeps Sparse 1.3.
-
-Samples 1 to 10 of trip33 and trip18 at tt, slow and fast (``signoff sim signoff/lawful_rail.toml
-trip33 trip18 --corner tt,slow,fast --samples 10 -j 6``) gave the trips of the CI run of commit
-c7aeb4f in 59 of the 60 runs. In trip18 at fast, sample 9, the fast-mode trip moved one search step
-(1.61656 to 1.61594 V) and the slow-mode trip 0.12 mV (1.61666 to 1.61678 V). The same deck with
-Sparse 1.3 gave the former figures, so the solver's rounding decides that sample's last decision,
-which lies within a fraction of a search step of the threshold.
+ngspice's KLU solver was tried on the divider and core deck as well. Side by side it took 29.2 s
+against Sparse 1.3's 29.9 s, and in the CI run of commit a2cffb6 it moved three of the 180 trip
+samples by one search step (trip18 at fast, sample 9, fast mode 1.61656 to 1.61594 V; trip33 at
+slow, samples 13 and 24, slow mode by 0.19 mV), since their last decisions lie within a fraction of
+a step of the threshold. It was dropped. On the ripple deck KLU was far slower (a 4.2 us window took
+more than 1155 s against 207 s).
 
 Step control with XSPICE gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2294,13 +2293,14 @@ BENCH --corner tt``, four to six runs at once on the machine):
    * - rail_sag, rail_sag_control
      - 0, 0
      - 0, 0
-     - 197
+     - 222
    * - ripple33 rail (V), false resets
      - 2.91766, 0
      - 2.91766, 0
      - 1317
 
-The highest reset_n above a tenth of vrst in the powerup windows moved by at most 0.8 mV (powerup_ramp,
+The rail sag run is the one without KLU, alone on the machine. The highest reset_n above a tenth of
+vrst in the powerup windows moved by at most 0.8 mV (powerup_ramp,
 from -89.2 to -88.5 mV). With trtol at 1, function took 569 s, powerup 381 s, powerup_ramp 333 s and
 powerup_vrst_live 152 s in a run of six benches at once.
 
