@@ -50,7 +50,7 @@ while step lt 40 and (phase lt 4 or phase eq 5) and stopped eq 0
   let start = level + 0.02
   * the clock period is a parameter of the deck, read anew by a reset at the first transient of
   * each mode; every other transient only alters the rail's source, so that its operating point
-  * starts from the last solution and the deck is not read again (a quarter of the run time)
+  * starts from the last solution and the deck is not read again (an eighth less run time)
   if period ne deck_period
     alterparam period = $&period
     reset

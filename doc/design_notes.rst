@@ -2304,6 +2304,144 @@ vrst in the powerup windows moved by at most 0.8 mV (powerup_ramp,
 from -89.2 to -88.5 mV). With trtol at 1, function took 569 s, powerup 381 s, powerup_ramp 333 s and
 powerup_vrst_live 152 s in a run of six benches at once.
 
+CI runs of the changes
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two CI runs carry the changes (``.ci/run`` on a clean clone with an empty HOME, the machine otherwise
+idle). The run of commit a2cffb6 (started 02:24 UTC) still had KLU on the divider and core deck, and
+the run of commit 9cc5974 (started 03:24 UTC) has the benches as they stand. Both ended SIGNOFF PASS
+in both configurations, with every planted fault caught. The first took 3060 s, its spec group 2628
+s, and the second 2742 s, its spec group 2410 s. The table gives the core-minutes of each bench,
+summed as in the tables above from each run's deck and log times. The model bench took 6.5 and 6.9
+more and the flow about 2 (61 s and 53 s on two cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, three corners
+     - CI run of b7d9cf0
+     - CI run of a2cffb6
+     - CI run of 9cc5974
+   * - trip33, 90 runs
+     - 57.5
+     - 49.4
+     - 52.8
+   * - trip18, 90 runs
+     - 46.5
+     - 44.3
+     - 44.7
+   * - ripple33
+     - 50.7
+     - 56.4
+     - 51.5
+   * - ripple18
+     - 50.0
+     - 57.1
+     - 50.5
+   * - function
+     - 28.8
+     - 21.1
+     - 18.8
+   * - collapse
+     - 23.8
+     - 18.8
+     - 15.1
+   * - powerup
+     - 18.2
+     - 13.2
+     - 9.8
+   * - powerup_ramp
+     - 14.9
+     - 13.8
+     - 11.1
+   * - response
+     - 14.7
+     - 10.6
+     - 10.1
+   * - rail_sag
+     - 12.6
+     - 11.1
+     - 9.1
+   * - powerup_vrst
+     - 6.1
+     - 7.3
+     - 5.4
+   * - powerup_vrst_live
+     - 5.8
+     - 4.2
+     - 3.3
+   * - decision
+     - 6.0
+     - 5.9
+     - 6.2
+   * - vref_loss
+     - 5.9
+     - 3.6
+     - 3.5
+   * - vrst_release
+     - 4.2
+     - 2.9
+     - 2.6
+   * - power
+     - 1.4
+     - 1.8
+     - 1.9
+   * - range_sweep
+     - not run
+     - 1.7
+     - 1.6
+   * - vref_detector
+     - 1.0
+     - 0.9
+     - 1.0
+   * - divider
+     - 0.5
+     - 0.5
+     - 0.4
+   * - range_ramp
+     - not run
+     - 0.1
+     - 0.1
+   * - vrst_detector
+     - 0.1
+     - 0.1
+     - 0.1
+   * - deck benches
+     - 349 (range benches not run)
+     - 324.6
+     - 299.6
+
+The benches with XSPICE gates took about a quarter less in both runs, and the trip rows a tenth less
+in the first run and 7% less in the second, close to what the side-by-side runs gave for the trip
+search. The ripple rows, which no change touched apart from their short trip search, took 12% more
+in the first run and the same in the second, so the run-to-run spread on this machine is of that
+order.
+
+Every row of the run of 9cc5974 printed the figure of the CI run of commit b7d9cf0, except trip18 at
+slow. There sample 29 moved one search step in fast mode (1.60344 to 1.60281 V) and 0.12 mV in slow
+mode (1.60391 to 1.60403 V), which moved the 3 sigma bounds from -16.77 and +8.35 to -16.98 and
++8.53 mV in fast mode and from -16.08 and +9.25 to -16.04 and +9.22 mV in slow mode. Its last
+decision lies within rounding of the threshold, and the operating point that now starts from the
+last solution takes another numerical path. The run of a2cffb6 kept that sample and moved the three
+named above.
+
+Where the bar stands
+~~~~~~~~~~~~~~~~~~~~
+
+The bar of 200 core-minutes is not met. Two attempts are recorded: the narrow bracket with the
+digital form of the logic (CI run of b7d9cf0, 349 core-minutes over the deck benches) and the
+changes above (CI run of 9cc5974, 300, and 325 in the run of a2cffb6). The two sets of rows that the
+specification fixes most tightly leave little room. The ripple rows keep the logic as transistors
+and run 200 fast-mode cycles. A 4.2 us window of ripple33 at tt (2 us before the ripple, 2.2 us with
+it) took 117 s with one other run on the machine, so the 200 cycles alone need about 16 minutes a
+run and the six runs about 100 core-minutes (102 and 113 in CI). The trip rows run 180 trip searches
+of about 30 s each on their own, about 90 core-minutes (94 and 98 in CI). Together they take about
+190 core-minutes before the other 49 runs of the spec group and the model and flow benches, which
+took 109 core-minutes in the run of 9cc5974. The ways left are looser tolerances (the default charge
+tolerance stopped transients of the whole monitor, see "Charge tolerance and step caps of the whole
+monitor"), fewer samples or cycles, or gates in the ripple rows, and none of them is open. The row
+stays in the pending list with these figures.
+
 vrst detector levels
 --------------------
 

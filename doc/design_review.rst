@@ -358,8 +358,11 @@ the table gives the reason. No requirement was eased for any of them.
      - medium
      - The trip search starts from a narrower bracket on the same grid, and function, collapse,
        response and three power-up benches run the debounce block's inner cells as XSPICE gates
-       with its boundary cells as transistors. The new benches run on block decks.
-     - the bench-time table of the design notes, from the CI run
+       with its boundary cells as transistors. The new benches run on block decks. The search then
+       alters the rail's source in place of reading the deck again, and the benches with gates
+       keep ngspice's step control at a trtol of 7. The spec group still takes about 300
+       core-minutes against the bar of 200, which stays open.
+     - the bench-time tables of the design notes, from the CI runs of b7d9cf0, a2cffb6 and 9cc5974
    * - F12
      - Under mismatch, at a 1.0 V rail with range18 at the rail, one of 30 samples turned the range
        latch over within 9 us, and for part of that time neither switch pair conducted.

@@ -51,11 +51,9 @@ clock stopped the monitor holds its last decision and cannot assert reset.
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit b7d9cf0 (`.ci/run` with an empty
-HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`),
-except the range sweep and ramp rows, which that run did not measure (the sign-off command stopped
-them for a missing row reason, since mended) and which come from `signoff sim` runs named below. Every
-analog bench simulates bod_core extracted from its layout (capacitance only) and the rest of the
+Every figure below is from the CI run on a clean clone of commit 9cc5974 (`.ci/run` with an empty
+HOME, which runs `signoff run signoff/lawful_rail.toml` and `signoff run signoff/lawful_rail_core.toml`).
+Every analog bench simulates bod_core extracted from its layout (capacitance only) and the rest of the
 monitor as schematic with wire estimates. The ripple, power and powerup_vrst benches run the logic as
 the kit's standard-cell transistors. The function, collapse, response, powerup, powerup_ramp,
 powerup_vrst_live, vrst_release and vref_loss benches run the debounce block's inner cells as XSPICE
@@ -68,8 +66,8 @@ passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs passives).
 |---|---|---|---|---|---|
 | trip error, 3.3 V range, fast mode (mV) | within ±75 | −27.3 / +20.7 | −28.5 / +18.7 | −25.7 / +26.2 | met |
 | trip error, 3.3 V range, slow mode (mV) | within ±75 | −27.1 / +19.8 | −28.3 / +18.5 | −24.6 / +25.1 | met |
-| trip error, 1.8 V range, fast mode (mV) | within ±45 | −17.3 / +10.8 | −16.8 / +8.4 | −18.8 / +16.3 | met |
-| trip error, 1.8 V range, slow mode (mV) | within ±45 | −16.8 / +11.0 | −16.1 / +9.3 | −17.2 / +15.4 | met |
+| trip error, 1.8 V range, fast mode (mV) | within ±45 | −17.3 / +10.8 | −17.0 / +8.5 | −18.8 / +16.3 | met |
+| trip error, 1.8 V range, slow mode (mV) | within ±45 | −16.8 / +11.0 | −16.0 / +9.2 | −17.2 / +15.4 | met |
 | stretch: trip error, 3.3 V range, both modes (mV) | within ±40 | as above | as above | as above | met (stretch row, gates nothing) |
 | decision time, 2 mV overdrive (ns), core configuration | under 5 | 2.609 | 3.666 | 2.182 | met |
 | false resets under core-supply ripple, 3.3 V range | 0 | 0 | 0 | 0 | met |
@@ -92,11 +90,11 @@ passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs passives).
 | power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
 | divider ratio, 3.3 V range | 0.2064 to 0.2074 | 0.20689 | 0.20688 | 0.20689 | met |
 | divider ratio, 1.8 V range | 0.3698 to 0.3716 | 0.37068 | 0.37067 | 0.37068 | met |
-| range sweep, fewest and most tap switch pairs conducting | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | met (block runs) |
-| range18 below the rail where the 1.8 V range is taken / left (V) | at most 0.5 | 0.223 / 0.287 | 0.259 / 0.319 | 0.194 / 0.264 | met (block runs) |
-| range stage current from the rail (uA) | at most 2 | 0.73 | 1.03 | 0.55 | met (block runs) |
-| chosen switch gate with range18 at 0 V or the rail (V) | at least 2.7 | 3.30 | 3.60 | 3.00 | met (block runs) |
-| range left at 1.8 V after a 0 to 3.3 V ramp with range18 at 1.2 V | 0 | 0 | 0 | 0 | met (block runs) |
+| range sweep, fewest and most tap switch pairs conducting | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| range18 below the rail where the 1.8 V range is taken / left (V) | at most 0.5 | 0.223 / 0.287 | 0.259 / 0.319 | 0.194 / 0.264 | met |
+| range stage current from the rail (uA) | at most 2 | 0.73 | 1.03 | 0.55 | met |
+| chosen switch gate with range18 at 0 V or the rail (V) | at least 2.7 | 3.30 | 3.60 | 3.00 | met |
+| range left at 1.8 V after a 0 to 3.3 V ramp with range18 at 1.2 V | 0 | 0 | 0 | 0 | met |
 | decisions above with the rail sagged to 2.0 V, range18 at 0.6 to 1.5 V | 0 | 0 | 0 | 0 | met |
 | decisions below over the same sag, range18 tied to the rail | 0 | 0 | 0 | 0 | met |
 | vrst detector trip, rising and falling (V) | at most 2.7 | 1.707 | 2.255 | 1.193 | met |
@@ -108,11 +106,11 @@ passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs passives).
 | vref held at 0.27 V, rail 400 mV below its trip, release misses | 0 | 0 | 0 | 0 | met |
 | vref lost with reset released, misses | 0 | 0 | 0 | 0 | met |
 
-The range rows marked "block runs" are from `signoff sim signoff/lawful_rail.toml range_sweep
-range_ramp --corner tt,slow,fast -j 2` on the circuits of commit bb807db, whose divider is the one
-of the CI run (design notes, "Range pin at a mid level"). The trip samples are not those of earlier
-runs: the range stage added devices to the divider, which changes every sample's mismatch draws, and
-the nominal trips did not move.
+The trip samples are not those of runs before commit b7d9cf0: the range stage added devices to the
+divider, which changes every sample's mismatch draws, and the nominal trips did not move. Against the
+CI run of b7d9cf0, one sample of trip18 at slow (sample 29) moved by one search step, because the
+trip search no longer reads its deck again before each transient and that sample's last decision
+lies within rounding of the threshold (design notes, "Sign-off time, second attempt").
 
 The decision time is the worse of the two signs. The logic and flow rows are not analog corners: the
 logic bench runs the model's self-checking testbench and a reset test in Icarus, and the flow bench
@@ -129,13 +127,11 @@ layout (LVS), a vrst detector whose sense device sits on the wrong tap of its di
 (powerup_vrst), one whose sense device takes its gate from vrst itself (vrst_release), a reference-loss
 detector whose sense gates sit on vdd (vref_held), the divider's 3.3 V tap one unit low
 (divider_ratio_33, a figure that the model bench also prints) and a release count compared one too
-high in the debounce logic (logic_bench). The monitor's configuration ended SIGNOFF FAIL in that run,
-because the sign-off command did not measure the range sweep and ramp rows, whose reason for running
-without a core supply was missing; every other row was met. Commit c7aeb4f gives that reason. Its
-own CI run was started on a clean clone, and its outcome is not recorded here.
-The run took 55.6 minutes on 8 cores, and its spec group about 360 core-minutes against a bar of
-200, which stays open in `signoff/pending` (design notes, bench run times). `make test` prints that
-list first.
+high in the debounce logic (logic_bench). The monitor's configuration ended SIGNOFF PASS too, with
+every row met. The run took 45.7 minutes (2742 s) on 8 cores. Its spec group took 2410 s and, summed
+over the runs, about 300 core-minutes of deck benches, 7 for the model bench and 2 for the flow,
+against a bar of 200, which stays open in `signoff/pending` (design notes, "Where the bar stands").
+`make test` prints that list first.
 
 The block benches run outside CI through `make blocks` (tt) and `make crossings` (the four crossings
 of the ranges), from `benches/blocks.toml`. Measurement tests with known answers
