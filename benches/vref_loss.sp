@@ -2,8 +2,6 @@ vref detector, por gate, debounce and core with vref low or lost
 .include ../circuits/bod_vrst_detector.spice
 .include ../circuits/bod_vref_detector.spice
 .include ../circuits/bod_core.spice
-* the debounce block's inner cells run as XSPICE gates, and its cells on clk, below and brownout
-* stay transistors (design notes, "Debounce logic as digital gates")
 .include debounce_digital.inc
 
 * The divider is left out. Its replica carries no current, so vrefc follows vref, and the rail is

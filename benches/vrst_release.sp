@@ -2,8 +2,6 @@ vrst detector, por gate, debounce and core with vrst held 30 mV either side of t
 .include ../circuits/bod_vrst_detector.spice
 .include ../circuits/bod_vref_detector.spice
 .include ../circuits/bod_core.spice
-* the debounce block's inner cells run as XSPICE gates, and its cells on clk, below and brownout
-* stay transistors (design notes, "Debounce logic as digital gates")
 .include debounce_digital.inc
 
 * The rail is represented by its tap at 3.3 V (ratio 0.2069) against the reference, both through

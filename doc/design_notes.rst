@@ -1772,8 +1772,8 @@ current. The take and hold levels are where sel18 passes half of vrst.
 
 ``benches/rail_sag.sp`` drives the divider and the drawn core, as in the trip search, in fast mode.
 The rail falls from 3.3 V to 2.0 V over 1 us, and the decision on ``below`` is read at each falling
-clock edge over the 4 us that start 1 us after the rail settles (40 decisions) with range18 held at 0.6, 0.9, 1.2 and 1.5 V and, as a
-control, tied to the rail. The debounce asserts after two consecutive decisions below, which its own
+clock edge over the 4 us that start 1 us after the rail settles (40 decisions), with range18 held at
+0.6, 0.9, 1.2 and 1.5 V and, as a control, tied to the rail. The debounce asserts after two consecutive decisions below, which its own
 bench shows, so the logic is left out.
 
 ``benches/range_ramp.sp`` ramps the rail from 0 V to 3.3 V over 100 us with range18 held at 1.2 V.
@@ -2208,8 +2208,9 @@ Sign-off time, second attempt
 -----------------------------
 
 The CI run of commit b7d9cf0 left the spec group at about 360 core-minutes against a bar of 200
-(see "Run times with the fail-safe circuits"). Three changes followed, none of which touches a
-circuit or a window that a row names.
+(see "Run times with the fail-safe circuits"). Three changes followed. None touches a circuit,
+and the only window that moved is the rail sag bench's lead-in, which no row of the specification
+names.
 
 Trip search without re-reading the deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2231,8 +2232,9 @@ the same rail at tt (ripple33 2.91766 V) and the same four reset times within 10
 ngspice's KLU solver was tried on the divider and core deck as well. Side by side it took 29.2 s
 against Sparse 1.3's 29.9 s, and in the CI run of commit a2cffb6 it moved three of the 180 trip
 samples by one search step (trip18 at fast, sample 9, fast mode 1.61656 to 1.61594 V; trip33 at
-slow, samples 13 and 24, slow mode by 0.19 mV), since their last decisions lie within a fraction of
-a step of the threshold. It was dropped. On the ripple deck KLU was far slower (a 4.2 us window took
+slow, samples 13 and 24, slow mode by 0.19 mV). The same deck of sample 9 with Sparse 1.3 gave the
+former figures, so most likely these samples' last decisions lie within rounding of the threshold.
+It was dropped. On the ripple deck KLU was far slower (a 4.2 us window took
 more than 1155 s against 207 s).
 
 Step control with XSPICE gates
@@ -2420,9 +2422,9 @@ order.
 Every row of the run of 9cc5974 printed the figure of the CI run of commit b7d9cf0, except trip18 at
 slow. There sample 29 moved one search step in fast mode (1.60344 to 1.60281 V) and 0.12 mV in slow
 mode (1.60391 to 1.60403 V), which moved the 3 sigma bounds from -16.77 and +8.35 to -16.98 and
-+8.53 mV in fast mode and from -16.08 and +9.25 to -16.04 and +9.22 mV in slow mode. Its last
-decision lies within rounding of the threshold, and the operating point that now starts from the
-last solution takes another numerical path. The run of a2cffb6 kept that sample and moved the three
++8.53 mV in fast mode and from -16.08 and +9.25 to -16.04 and +9.22 mV in slow mode. Most likely
+its last decision lies within rounding of the threshold, and the operating point that now starts
+from the last solution takes another numerical path; this sample was not run again. The run of a2cffb6 kept that sample and moved the three
 named above.
 
 Where the bar stands
@@ -2433,7 +2435,7 @@ digital form of the logic (CI run of b7d9cf0, 349 core-minutes over the deck ben
 changes above (CI run of 9cc5974, 300, and 325 in the run of a2cffb6). The two sets of rows that the
 specification fixes most tightly leave little room. The ripple rows keep the logic as transistors
 and run 200 fast-mode cycles. A 4.2 us window of ripple33 at tt (2 us before the ripple, 2.2 us with
-it) took 117 s with one other run on the machine, so the 200 cycles alone need about 16 minutes a
+it) took 117 s with one other run on the machine, so by extrapolation the 200 cycles alone need about 16 minutes a
 run and the six runs about 100 core-minutes (102 and 113 in CI). The trip rows run 180 trip searches
 of about 30 s each on their own, about 90 core-minutes (94 and 98 in CI). Together they take about
 190 core-minutes before the other 49 runs of the spec group and the model and flow benches, which

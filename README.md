@@ -108,8 +108,8 @@ passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs passives).
 
 The trip samples are not those of runs before commit b7d9cf0: the range stage added devices to the
 divider, which changes every sample's mismatch draws, and the nominal trips did not move. Against the
-CI run of b7d9cf0, one sample of trip18 at slow (sample 29) moved by one search step, because the
-trip search no longer reads its deck again before each transient and that sample's last decision
+CI run of b7d9cf0, one sample of trip18 at slow (sample 29) moved by one search step after the trip
+search stopped reading its deck again before each transient; most likely that sample's last decision
 lies within rounding of the threshold (design notes, "Sign-off time, second attempt").
 
 The decision time is the worse of the two signs. The logic and flow rows are not analog corners: the
