@@ -10,8 +10,8 @@ rref33 refsource vref33 1k
 rref18 refsource vref18 1k
 vrstsource vrst 0 {vrst}
 rrange33 range33 0 1k
-xdivider33 vmon33 range33 vref33 vtap33 vrefc33 vrst 0 bod_divider
-xdivider18 vmon18 vmon18 vref18 vtap18 vrefc18 vrst 0 bod_divider
+xdivider33 vmon33 range33 0 vrst vref33 vtap33 vrefc33 vrst 0 bod_divider
+xdivider18 vmon18 vmon18 0 vrst vref18 vtap18 vrefc18 vrst 0 bod_divider
 
 xinputp33 0 vtap33 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinputn33 0 vrefc33 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

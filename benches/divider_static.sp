@@ -12,7 +12,7 @@ rrefsource refsource vref 1k
 vrstsource vrst 0 {vrst}
 .csparam rstlevel={vrst}
 
-xdivider vmon range18 vref vtap vrefc vrst 0 bod_divider
+xdivider vmon range18 0 vrst vref vtap vrefc vrst 0 bod_divider
 
 * comparator input gates
 xinputp 0 vtap 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

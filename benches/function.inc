@@ -1,5 +1,6 @@
 * power-up, dips, collapses, a range change and loss of the core supply, then slow mode
-xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+xmonitor vmon range18 hyst vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+vhyst hyst 0 0
 cload reset_n 0 1p
 
 vref vref 0 0.6

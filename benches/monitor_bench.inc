@@ -1,5 +1,6 @@
 * monitor instance with its reference, range pin, clock and reset load
-xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+xmonitor vmon range18 hyst vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+vhyst hyst 0 0
 cload reset_n 0 1p
 
 vref vref 0 0.6

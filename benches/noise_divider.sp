@@ -3,8 +3,8 @@ noise of the divider at its tap against 4kT times the tap's own resistance, both
 .options sparse
 
 * each range on its own divider, rail at the trip
-xdivider33 vmon33 range33 vref vtap33 vrefc33 vrst 0 bod_divider
-xdivider18 vmon18 range18 vref vtap18 vrefc18 vrst 0 bod_divider
+xdivider33 vmon33 range33 0 vrst vref vtap33 vrefc33 vrst 0 bod_divider
+xdivider18 vmon18 range18 0 vrst vref vtap18 vrefc18 vrst 0 bod_divider
 vmon33 vmon33 0 dc 2.90 ac 1
 vmon18 vmon18 0 dc 1.62 ac 1
 rrange33 range33 0 1k noisy=0

@@ -4,7 +4,8 @@
 .include ../circuits/bod_monitor.spice
 .include ../build/logic/bod_debounce.spice
 .param rail=3.3
-xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+xmonitor vmon range18 hyst vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+vhyst hyst 0 0
 cload reset_n 0 1p
 vref vref 0 0.6
 rref vref vref_in 1k

@@ -1,7 +1,8 @@
 * reset_n must stay below a tenth of vrst from the moment vrst can drive it until por_n has
 * risen and sixteen decisions above the trip can have been seen, and be released twenty
 * periods after that
-xmonitor vmon range18 vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+xmonitor vmon range18 hyst vref_in clk por_n reset_n vdd 0 vrst bod_monitor
+vhyst hyst 0 0
 cload reset_n 0 1p
 
 vref vref 0 0.6

@@ -1,7 +1,7 @@
 * divider and drawn core as in the trip search, fast mode; the rail falls from 3.3 V to 2.0 V
 * over 1 us from 1 us on, and range18 is held at pin_level through 1k, or tied to the rail
 .param pin_level=0.6 tied=0 period=100n
-xdivider vmon range18 vref_in vtap vrefc vrst 0 bod_divider
+xdivider vmon range18 0 vrst vref_in vtap vrefc vrst 0 bod_divider
 xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
 xnext below_next below vdd 0 sg13g2_inv_1
 xbrownout brownout vdd 0 sg13g2_tielo

@@ -9,7 +9,7 @@ vmonsource monsource 0 pwl(0 0 5u 0 {5u + ramp} 3.3)
 rmonsource monsource vmon 10
 vpinsource pinsource 0 1.2
 rpin pinsource range18 1k
-xdivider vmon range18 vref vtap vrefc vrst 0 bod_divider
+xdivider vmon range18 0 vrst vref vtap vrefc vrst 0 bod_divider
 
 * comparator input gates
 xinputp 0 vtap 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

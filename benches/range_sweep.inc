@@ -23,8 +23,8 @@ vpinsource pinsource vss pwl(0 0 5u 0 {5u + rise} {railsource} {15u + rise} {rai
 + {15u + 2*rise} 0 {25u + 2*rise} 0)
 vpinmeter pinsource pindrive 0
 rpin pindrive range18 1k
-xdivider vmon range18 vrefin vtap vrefc vrst vss bod_divider
-xbare bare tap24 tap43 vss bare vss bod_string
+xdivider vmon range18 0 vrst vrefin vtap vrefc vrst vss bod_divider
+xbare bare bare48 bare47 bare86 bare84 vss bare vss bod_string
 * comparator input gates
 xinputp vss vtap vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinputn vss vrefc vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -45,8 +45,8 @@ save v(rail100) v(rail162) v(rail200) v(rail290) v(rail360)
 foreach rail 100 162 200 290 360
   save v(xcase{$rail}.range18) i(v.xcase{$rail}.vmeter) i(v.xcase{$rail}.vbare) i(v.xcase{$rail}.vpinmeter)
   save v(xcase{$rail}.xdivider.sel33) v(xcase{$rail}.xdivider.sel18)
-  save v(xcase{$rail}.xdivider.tap24) v(xcase{$rail}.xdivider.tap43)
-  save v(xcase{$rail}.xdivider.replica24) v(xcase{$rail}.xdivider.replica43)
+  save v(xcase{$rail}.xdivider.tap33) v(xcase{$rail}.xdivider.tap18)
+  save v(xcase{$rail}.xdivider.replica33) v(xcase{$rail}.xdivider.replica18)
 end
 run
 
@@ -71,10 +71,10 @@ if $finished_text gt 0.5
     let gate33 = v(xcase{$rail}.xdivider.sel33)
     let gate18 = v(xcase{$rail}.xdivider.sel18)
     let settled = (abs(deriv(gate33)) lt 1e6) * (abs(deriv(gate18)) lt 1e6) * (time gt 2u)
-    let on33 = gate33 - v(xcase{$rail}.xdivider.tap24) gt 0.5
-    let replicaon33 = gate33 - v(xcase{$rail}.xdivider.replica24) gt 0.5
-    let on18 = gate18 - v(xcase{$rail}.xdivider.tap43) gt 0.5
-    let replicaon18 = gate18 - v(xcase{$rail}.xdivider.replica43) gt 0.5
+    let on33 = gate33 - v(xcase{$rail}.xdivider.tap33) gt 0.5
+    let replicaon33 = gate33 - v(xcase{$rail}.xdivider.replica33) gt 0.5
+    let on18 = gate18 - v(xcase{$rail}.xdivider.tap18) gt 0.5
+    let replicaon18 = gate18 - v(xcase{$rail}.xdivider.replica18) gt 0.5
     let both = on33 * replicaon33 + on18 * replicaon18
     let either = (on33 + replicaon33 gt 0) + (on18 + replicaon18 gt 0)
     let fewest = vecmin(both * settled + 9 * (1 - settled)) * (vecmin(both * settled + 9 * (1 - settled)) lt fewest) + fewest * (vecmin(both * settled + 9 * (1 - settled)) ge fewest)

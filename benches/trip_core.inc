@@ -1,5 +1,5 @@
 * divider and core with the bench sources of the trip search
-xdivider vmon range18 vref_in vtap vrefc vrst 0 bod_divider
+xdivider vmon range18 0 vrst vref_in vtap vrefc vrst 0 bod_divider
 xcore clk vtap vrefc brownout below reset_n vdd vrst 0 bod_core
 xnext below_next below vdd 0 sg13g2_inv_1
 xbrownout brownout vdd 0 sg13g2_tielo

@@ -1,11 +1,11 @@
-.subckt bod_divider vmon range18 vref vtap vrefc vrst vss
+.subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
 
 * divider string and its replica
 * The replica has both ends on vref, so it draws no current, and gives vrefc the impedance
 * of vtap, down to single units near the taps, to keep the comparator's kickback common mode.
 * Its capacitors return to vss, which is as quiet as vmon, to keep kickback off vref.
-xstring vmon tap24 tap43 vss vmon vss bod_string
-xreplica vref replica24 replica43 vref vss vss bod_replica
+xstring vmon tap48 tap47 tap86 tap84 vss vmon vss bod_string
+xreplica vref replica48 replica47 replica86 replica84 vref vss vss bod_replica
 
 * range bias on vrst
 * Four long diodes put gate_level near half of vrst for tens of nA. The tail and the two
@@ -64,39 +64,68 @@ xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p 
 xpowerup33 vrst sel33 cap_cmim w=2.6u l=2.6u $ 10 fF, about the gate load of each side
 xpowerup18 sel18 vss cap_cmim w=2.6u l=2.6u $ equal to xpowerup33
 
-* tap switches
-* about 3 kohm with vrst on the gate, small beside the 135 kohm tap
-xswitch33 tap24 sel33 vtap vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswitch18 tap43 sel18 vtap vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreplica33 replica24 sel33 vrefc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreplica18 replica43 sel18 vrefc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release select on vrst
+* hyst and reset_n are both in the vrst domain, so release is high only while hyst is high and
+* reset is asserted. A hyst left open is pulled low, and a hyst at a mid level leaves one of the
+* release switches at least half on, so a tap is always connected.
+xhystpull hyst sink_gate vss vss sg13_hv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 10 nA, a copy of the reference
+xhystinvp hyst_n hyst vrst vrst sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one gate pair
+xhystinvn hyst_n hyst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to the pmos
+xnorp1 norp hyst_n vrst vrst sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series, twice as wide
+xnorp2 release reset_n norp vrst sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ equal to xnorp1
+xnorn1 release hyst_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv nmos
+xnorn2 release reset_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xnorn1
+xtripinvp trip release vrst vrst sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives eight switch gates
+xtripinvn trip release vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv nmos
+
+* trip and release switches
+* The tap in use moves one unit down (3.3 V range) or two (1.8 V range) while release is high,
+* and the replica moves with it, so the switches' charge is common mode. About 4 kohm each.
+xtrip33 tap48 trip tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrelease33 tap47 release tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrip18 tap86 trip tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrelease18 tap84 release tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicatrip33 replica48 trip replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicarelease33 replica47 release replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicatrip18 replica86 trip replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicarelease18 replica84 release replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* range switches
+* about 3 kohm with vrst on the gate, small beside the 340 kohm tap
+xswitch33 tap33 sel33 vtap vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch18 tap18 sel18 vtap vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica33 replica33 sel33 vrefc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica18 replica18 sel18 vrefc vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The tap not in use is switched onto a stand-in for the comparator gate, so its compensation
 * stays right and it injects no charge into the string on a rail step.
-xspare33 tap24 sel18 spare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xspare18 tap43 sel33 spare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreplicaspare33 replica24 sel18 replicaspare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreplicaspare18 replica43 sel33 replicaspare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xspare33 tap33 sel18 spare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xspare18 tap18 sel33 spare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplicaspare33 replica33 sel18 replicaspare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplicaspare18 replica18 sel33 replicaspare vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 190 fF like a 16 um2 comparator input gate
 xgatespare spare vss cap_cmim w=11.20u l=11.20u
 xgatereplicaspare replicaspare vss cap_cmim w=11.20u l=11.20u
 
 * load compensation
-* 195 fF of gate, switch and wire times 24/92
-xload24 vmon tap24 cap_cmim w=5.77u l=5.77u
-xloadreplica24 vss replica24 cap_cmim w=5.77u l=5.77u
-* 195 fF of gate, switch and wire times 43/73
-xload43 vmon tap43 cap_cmim w=8.70u l=8.70u
-xloadreplica43 vss replica43 cap_cmim w=8.70u l=8.70u
+* 195 fF of gate, switch and wire times 48/184; the release tap one unit below shares it
+xload48 vmon tap48 cap_cmim w=5.77u l=5.77u
+xloadreplica48 vss replica48 cap_cmim w=5.77u l=5.77u
+* 195 fF of gate, switch and wire times 86/146; the release tap two units below shares it
+xload86 vmon tap86 cap_cmim w=8.70u l=8.70u
+xloadreplica86 vss replica86 cap_cmim w=8.70u l=8.70u
 
 * wire estimates
 xwiretap vtap vss cparasitic c=5f
 xwireref vrefc vss cparasitic c=5f
-xwire24 tap24 vss cparasitic c=2f
-xwire43 tap43 vss cparasitic c=2f
+xwire33 tap33 vss cparasitic c=2f
+xwire18 tap18 vss cparasitic c=2f
 xwirespare spare vss cparasitic c=2f
-xwirereplica24 replica24 vss cparasitic c=2f
-xwirereplica43 replica43 vss cparasitic c=2f
+xwirereplica33 replica33 vss cparasitic c=2f
+xwirereplica18 replica18 vss cparasitic c=2f
+xwiretrip trip vss cparasitic c=3f
+xwirerelease release vss cparasitic c=3f
+xwirehyst hyst_n vss cparasitic c=1f
 xwirereplicaspare replicaspare vss cparasitic c=2f
 xwirecommon common vss cparasitic c=1f
 xwireloadpin load_pin vss cparasitic c=1f

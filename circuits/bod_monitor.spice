@@ -1,6 +1,6 @@
 .include bod_core.spice
-.subckt bod_monitor vmon range18 vref clk por_n reset_n vdd vss vrst
-xdivider vmon range18 vref vtap vrefc vrst vss bod_divider
+.subckt bod_monitor vmon range18 hyst vref clk por_n reset_n vdd vss vrst
+xdivider vmon range18 hyst reset_n vref vtap vrefc vrst vss bod_divider
 xcore clk vtap vrefc brownout below reset_n vdd vrst vss bod_core
 xdebounce clk por_gated below brownout vdd vss bod_debounce
 

@@ -2,7 +2,7 @@
 * lags of 10 ns and 30 ns, and vrefc 2 mV above vref
 .param vdd=1.2 vrst=3.3
 
-.subckt bod_divider vmon range18 vref vtap vrefc vrst vss
+.subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
 btarget33 target33 vss v = v(vmon, vss) * 0.2
 rlag33 target33 lag33 10k
 clag33 lag33 vss 1p

@@ -2,7 +2,7 @@
 * parameters: release_delay is the time constant that delays release after the monitor is ready
 * (0 releases at once), and released 0 keeps reset_n low
 .param vdd=1.2 vrst=3.3 range18=0 period=100n
-.subckt bod_monitor vmon range18 vref clk por_n reset_n vdd vss vrst
+.subckt bod_monitor vmon range18 hyst vref clk por_n reset_n vdd vss vrst
 bready ready vss v = (v(vmon, vss) > 2.9 && v(por_n, vss) > 0.6 && v(vrst, vss) > 1.0) ? 1 : 0
 rdelay ready delayed {release_delay > 0 ? 1k : 1m}
 cdelay delayed vss {release_delay > 0 ? release_delay / 1k : 1f}

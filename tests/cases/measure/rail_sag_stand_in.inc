@@ -1,7 +1,7 @@
 * ideal stand-in for the rail sag cases: the divider takes the 1.8 V range where range18 is
 * above vmon less turn_margin (never where only33 is 1), and the core decides 4 ns after each
 * rising clock edge
-.subckt bod_divider vmon range18 vref vtap vrefc vrst vss
+.subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
 bselect select vss v = v(range18, vss) > v(vmon, vss) - {turn_margin} && {only33} < 0.5 ? 1 : 0
 btap vtap vss v = v(select, vss) > 0.5 ? v(vmon, vss) * 43 / 116 : v(vmon, vss) * 24 / 116
 bref vrefc vss v = v(vref, vss)

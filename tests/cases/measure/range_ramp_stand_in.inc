@@ -1,6 +1,6 @@
 * ideal stand-in for the ramp cases: below a rail of 0.8 V the 3.3 V range holds, above it the
 * 1.8 V range is taken where range18 is above vmon less 0.25 V (always where stuck18 is 1)
-.subckt bod_divider vmon range18 vref vtap vrefc vrst vss
+.subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
 bselect select vss v = v(vmon, vss) > 0.8 && (v(range18, vss) > v(vmon, vss) - 0.25 || {stuck18} > 0.5) ? 1 : 0
 bsel18 sel18 vss v = v(vrst, vss) * v(select, vss)
 bsel33 sel33 vss v = v(vrst, vss) * (1 - v(select, vss))

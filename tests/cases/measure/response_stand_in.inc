@@ -1,5 +1,5 @@
 * ideal stand-in and bench for the response measurement cases; each case sets the parameters
-.subckt bod_monitor vmon range18 vref clk por_n reset_n vdd vss vrst
+.subckt bod_monitor vmon range18 hyst vref clk por_n reset_n vdd vss vrst
 btap vtap vss v = v(vmon, vss) * 24 / 116 + {tap_offset}
 brefc vrefc vss v = v(vref, vss)
 bcompare compare vss v = v(vtap, vss) < v(vrefc, vss) ? v(vdd, vss) : 0

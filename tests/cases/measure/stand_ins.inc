@@ -1,7 +1,7 @@
 * ideal stand-ins for the blocks, so that a bench's measurement meets a known answer
 .param vdd=1.2 vrst=3.3
 
-.subckt bod_divider vmon range18 vref vtap vrefc vrst vss
+.subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
 btap vtap vss v = v(range18, vss) > 0.5 ? v(vmon, vss) * 43 / 116 : v(vmon, vss) * 24 / 116
 erefc vrefc vss vref vss 1
 .ends bod_divider
