@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all logic demo test measure-tests model-tests flow-tests plots-tests signoff clean blocks crossings rules-tests rules pending
+.PHONY: all logic demo test measure-tests model-tests flow-tests plots-tests noise-tests signoff clean blocks crossings rules-tests rules pending
 
 all: logic layout
 
@@ -37,6 +37,9 @@ model-tests:
 flow-tests:
 	tclsh tests/flow/test_report.tcl
 
+noise-tests:
+	tclsh tests/test_noise_band.tcl
+
 plots-tests:
 	tclsh doc/plots/test_plots.tcl build/plot_tests
 
@@ -62,7 +65,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pending measure-tests model-tests flow-tests plots-tests rules-tests rules signoff
+test: pending measure-tests model-tests flow-tests plots-tests noise-tests rules-tests rules signoff
 
 # block benches, outside CI; each writes its record, failures too
 BLOCK_CONFIG := benches/blocks.toml
@@ -180,9 +183,10 @@ define figure_record
 	cat $(4); exit $$status
 endef
 
-# the comparator's noise estimate and the divider's noise check
+# the comparator's noise estimate and the divider's noise check, then the noise band
 noise:
 	$(call figure_record,$(BLOCK_CONFIG),noise_comparator noise_divider,noise,build/records/noise.txt)
+	tclsh benches/noise_band.tcl build/records/noise.txt | tee build/records/noise_band.txt
 
 # the datasheet's curves
 response-record: all

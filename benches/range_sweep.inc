@@ -24,7 +24,7 @@ vpinsource pinsource vss pwl(0 0 5u 0 {5u + rise} {railsource} {15u + rise} {rai
 vpinmeter pinsource pindrive 0
 rpin pindrive range18 1k
 xdivider vmon range18 0 vrst vrefin vtap vrefc vrst vss bod_divider
-xbare bare bare48 bare47 bare86 bare84 vss bare vss bod_string
+xbare bare baretrip33 barerelease33 baretrip18 barerelease18 vss bare vss bod_string
 * comparator input gates
 xinputp vss vtap vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinputn vss vrefc vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -4,8 +4,8 @@
 * The replica has both ends on vref, so it draws no current, and gives vrefc the impedance
 * of vtap, down to single units near the taps, to keep the comparator's kickback common mode.
 * Its capacitors return to vss, which is as quiet as vmon, to keep kickback off vref.
-xstring vmon tap48 tap47 tap86 tap84 vss vmon vss bod_string
-xreplica vref replica48 replica47 replica86 replica84 vref vss vss bod_replica
+xstring vmon trip33 release33 trip18 release18 vss vmon vss bod_string
+xreplica vref replicatrip33 replicarelease33 replicatrip18 replicarelease18 vref vss vss bod_replica
 
 * range bias on vrst
 * Four long diodes put gate_level near half of vrst for tens of nA. The tail and the two
@@ -79,16 +79,16 @@ xtripinvp trip release vrst vrst sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.
 xtripinvn trip release vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum hv nmos
 
 * trip and release switches
-* The tap in use moves one unit down (3.3 V range) or two (1.8 V range) while release is high,
+* The tap in use moves half a unit down (3.3 V range) or one (1.8 V range) while release is high,
 * and the replica moves with it, so the switches' charge is common mode. About 4 kohm each.
-xtrip33 tap48 trip tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelease33 tap47 release tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrip18 tap86 trip tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelease18 tap84 release tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreplicatrip33 replica48 trip replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreplicarelease33 replica47 release replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreplicatrip18 replica86 trip replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreplicarelease18 replica84 release replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrip33 trip33 trip tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrelease33 release33 release tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrip18 trip18 trip tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrelease18 release18 release tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicatrip33 replicatrip33 trip replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicarelease33 replicarelease33 release replica33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicatrip18 replicatrip18 trip replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreplicarelease18 replicarelease18 release replica18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * range switches
 * about 3 kohm with vrst on the gate, small beside the 340 kohm tap
@@ -108,12 +108,14 @@ xgatespare spare vss cap_cmim w=11.20u l=11.20u
 xgatereplicaspare replicaspare vss cap_cmim w=11.20u l=11.20u
 
 * load compensation
-* 195 fF of gate, switch and wire times 48/184; the release tap one unit below shares it
-xload48 vmon tap48 cap_cmim w=5.77u l=5.77u
-xloadreplica48 vss replica48 cap_cmim w=5.77u l=5.77u
-* 195 fF of gate, switch and wire times 86/146; the release tap two units below shares it
-xload86 vmon tap86 cap_cmim w=8.70u l=8.70u
-xloadreplica86 vss replica86 cap_cmim w=8.70u l=8.70u
+* Sized for no tap lag on a 1 V/us ramp at tt with the core on the tap and its clock low, about
+* half of the 195 fF of gate, switch and wire times 24/92 or 43/73 that the first sizes took. With
+* the 340 and 480 kohm taps those sizes led the rail by 15 and 13 ns. Each release tap shares its
+* trip tap's capacitor.
+xload24 vmon trip33 cap_cmim w=4.06u l=4.06u $ 25 fF
+xloadreplica24 vss replicatrip33 cap_cmim w=4.06u l=4.06u
+xload43 vmon trip18 cap_cmim w=5.12u l=5.12u $ 40 fF
+xloadreplica43 vss replicatrip18 cap_cmim w=5.12u l=5.12u
 
 * wire estimates
 xwiretap vtap vss cparasitic c=5f

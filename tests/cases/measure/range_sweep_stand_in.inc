@@ -8,8 +8,8 @@ bselect select vss v = {broken} > 2.5 ? 0 : 0.5 + 0.5 * tanh(v(turn, vss) / 1m)
 bband band vss v = (0.5 + 0.5 * tanh((v(turn, vss) + 0.3) / 1m)) * (0.5 - 0.5 * tanh((v(turn, vss) + 0.1) / 1m))
 bsel18 sel18 vss v = {gate_share} * v(vrst, vss) * ({broken} > 1.5 && {broken} < 2.5 ? max(v(select, vss), v(band, vss)) : v(select, vss)) * ({broken} > 0.5 && {broken} < 1.5 ? 1 - v(band, vss) : 1)
 bsel33 sel33 vss v = {gate_share} * v(vrst, vss) * (1 - v(select, vss)) * ({broken} > 0.5 && {broken} < 1.5 ? 1 - v(band, vss) : 1)
-btap33 tap33 vss v = v(vmon, vss) * 48 / 232
-btap18 tap18 vss v = v(vmon, vss) * 86 / 232
+btap33 tap33 vss v = v(vmon, vss) * 24 / 116
+btap18 tap18 vss v = v(vmon, vss) * 43 / 116
 breplica33 replica33 vss v = v(vref, vss)
 breplica18 replica18 vss v = v(vref, vss)
 rstring vmon vss 800k
@@ -19,7 +19,7 @@ rtap vtap vss 1g
 rrefc vrefc vss 1g
 .ends bod_divider
 
-.subckt bod_string top tap48 tap47 tap86 tap84 bottom plate vss
+.subckt bod_string top trip33 release33 trip18 release18 bottom plate vss
 rstring top bottom 800k
 .ends bod_string
 
