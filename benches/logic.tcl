@@ -1,9 +1,12 @@
 # stand-in model parameters
 # The count checks need only a tap that settles within a fast period, so these are the divider's
-# tap ratios (24/116 and 43/116), no offset and round delays, not figures measured at a corner.
+# drawn tap ratios (48/232 and 86/232, release taps 47/232 and 84/232), no offset and round
+# delays, not figures measured at a corner.
 set model_parameters {
     +bod_ratio33=0.2069
     +bod_ratio18=0.3707
+    +bod_release_ratio33=0.2026
+    +bod_release_ratio18=0.3621
     +bod_offset_mv=0
     +bod_decision_ns=5
     +bod_tap_tau_ns=40

@@ -1,5 +1,6 @@
 # block simulations for the model's parameters, then the falling trip of the transistors and of
-# the model in both ranges; run by signoff as a command bench, from the project's root
+# the model and the model's release level in both ranges; run by signoff as a command bench, from
+# the project's root
 set root [pwd]
 source [file join $root benches model_figures.tcl]
 
@@ -58,7 +59,8 @@ proc simulate {name text} {
 # at 1 V/us from 50 mV above the trip to 50 mV below it. The ratio is the tap over the rail on
 # either side of the ramp, and the lag is the time by which the tap passes its middle after the
 # rail does, which for a first-order lag is its time constant. The string's load compensation
-# can make the tap lead, and the model then takes no lag.
+# can make the tap lead, and the model then takes no lag. Two more runs with hyst high and reset_n
+# low give the release taps' ratios about the release levels.
 set divider [deck_head "model parameters: divider ratios and settling"]
 append divider ".include [file join $root benches model_divider.inc]\n.end\n"
 
@@ -116,21 +118,24 @@ save v(xmonitor.below)
     return $text
 }
 
-# the model's trip search in Icarus
-proc model_trip {range nominal arguments} {
+# the model's trip search in Icarus, or with release 1 its search for the release level
+proc model_search {range nominal release arguments} {
     global work
-    set log [file join $work model_trip$range.log]
+    set name [expr {$release ? "release_v" : "trip_v"}]
+    set log [file join $work model_[expr {$release ? "release" : "trip"}]$range.log]
     if {[catch {exec vvp -n [file join $work model_trip.vvp] +range18=$range +nominal=$nominal \
-            +span=0.03 +halvings=8 {*}$arguments > $log 2>@1} message]} {
-        error "the model's trip search failed for range18=$range ($message), see $log"
+            +span=0.03 +halvings=8 +release=$release {*}$arguments > $log 2>@1} message]} {
+        error "the model's search for $name failed for range18=$range ($message), see $log"
     }
-    return [one_figure [figures_of_log $log] trip_v $log]
+    return [one_figure [figures_of_log $log] $name $log]
 }
 
 if {[catch {
     set figures [simulate divider $divider]
     set ratio33 [one_figure $figures ratio33 divider]
     set ratio18 [one_figure $figures ratio18 divider]
+    set release_ratio33 [one_figure $figures release_ratio33 divider]
+    set release_ratio18 [one_figure $figures release_ratio18 divider]
     set tap_lag33_ns [one_figure $figures tap_lag33_ns divider]
     set tap_lag18_ns [one_figure $figures tap_lag18_ns divider]
     set tap_tau_ns [lag_to_time_constant $tap_lag33_ns]
@@ -151,7 +156,8 @@ if {[catch {
     set trip33 [one_figure [simulate trip33 [trip_deck 0 2.90]] trip_fast_v trip33]
     set trip18 [one_figure [simulate trip18 [trip_deck 1 1.62]] trip_fast_v trip18]
 
-    set arguments [list +bod_ratio33=$ratio33 +bod_ratio18=$ratio18 +bod_offset_mv=$offset_mv \
+    set arguments [list +bod_ratio33=$ratio33 +bod_ratio18=$ratio18 \
+        +bod_release_ratio33=$release_ratio33 +bod_release_ratio18=$release_ratio18 +bod_offset_mv=$offset_mv \
         +bod_decision_ns=$decision_ns +bod_tap_tau_ns=$tap_tau_ns +bod_shifter_ns=$shifter_ns \
         +bod_vdd_trip_v=$vdd_trip_v +bod_vrst_trip_v=$vrst_trip_v \
         +bod_vref_level_v=$vref_level_v]
@@ -164,17 +170,21 @@ if {[catch {
     if {[catch {exec iverilog -g2012 -o [file join $work model_trip.vvp] {*}$sources 2>@1} message]} {
         error "iverilog failed on the model ($message)"
     }
-    set model33 [model_trip 0 2.90 $arguments]
-    set model18 [model_trip 1 1.62 $arguments]
+    set model33 [model_search 0 2.90 0 $arguments]
+    set model18 [model_search 1 1.62 0 $arguments]
+    set release33 [model_search 0 2.96 1 $arguments]
+    set release18 [model_search 1 1.66 1 $arguments]
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
 
-foreach {name value} [list ratio33 $ratio33 ratio18 $ratio18 offset_mv $offset_mv \
+foreach {name value} [list ratio33 $ratio33 ratio18 $ratio18 \
+        release_ratio33 $release_ratio33 release_ratio18 $release_ratio18 offset_mv $offset_mv \
         decision_ns $decision_ns tap_tau_ns $tap_tau_ns tap_lag33_ns $tap_lag33_ns tap_lag18_ns $tap_lag18_ns \
         shifter_ns $shifter_ns shifter_release_ns $shifter_release_ns vdd_trip_v $vdd_trip_v vrst_trip_v $vrst_trip_v vref_level_v $vref_level_v \
-        trip33_v $trip33 trip33_model_v $model33 trip18_v $trip18 trip18_model_v $model18] {
+        trip33_v $trip33 trip33_model_v $model33 trip18_v $trip18 trip18_model_v $model18 \
+        release33_model_v $release33 release18_model_v $release18] {
     puts "$name = $value"
 }
 foreach value $reference_errors {
@@ -182,3 +192,5 @@ foreach value $reference_errors {
 }
 puts "trip33_diff_mv = [format %.3f [difference_mv $model33 $trip33]]"
 puts "trip18_diff_mv = [format %.3f [difference_mv $model18 $trip18]]"
+puts "hysteresis33_model_mv = [format %.3f [difference_mv $release33 $model33]]"
+puts "hysteresis18_model_mv = [format %.3f [difference_mv $release18 $model18]]"

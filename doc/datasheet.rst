@@ -572,6 +572,11 @@ Two more plusargs, ``+bod_vrst_trip_v`` (1.70732 V at tt) and ``+bod_vref_level_
 at tt), give the levels of the vrst detector and of the reference-loss detector, each measured by the
 model bench on its detector's own deck. The model holds reset while vref is below the latter.
 
+``+bod_release_ratio33`` and ``+bod_release_ratio18`` (0.202535 and 0.361988 at tt) give the ratios
+of the release taps, which the model uses while hyst is high and reset_n is low. The model's release
+level was 61.9 mV above its falling trip in the 3.3 V range and 38.6 mV above it in the 1.8 V range
+at tt.
+
 The tap time constant is zero because the compensated divider leads the rail by about 10 ns rather
 than lagging it, which a first-order lag can't represent. On fast ramps the model therefore asserts
 somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip was 0.71 mV above

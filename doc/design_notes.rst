@@ -1490,7 +1490,11 @@ Real-number model
 ``model/bod_monitor_model.sv`` models the whole monitor for chip simulation in Icarus. The tap is
 the selected ratio times the rail through a first-order lag, integrated exactly between events. At
 each rising clock edge the comparator decides whether the tap lies below vref plus the core's
-offset, and ``below`` takes that decision after the decision delay. The debounce is
+offset, and ``below`` takes that decision after the decision delay. While hyst is high and reset_n
+is low the release tap is in use, and the model scales the tap by the release ratio over the trip
+ratio at once, because the release tap sits one or two units below the trip tap on the same string
+and lags the rail with it. A hyst left open (z) counts as low, as the divider's pull-down makes it,
+and an unknown hyst selects the release tap while reset is asserted. The debounce is
 ``rtl/bod_debounce.sv`` itself. reset_n follows brownout through the shifter delay, and is low
 while vdd is below the shifter's detector trip or vrst is below the vrst detector's trip. The
 debounce block is held in reset while vrst is below that trip or vref is below the vref detector's
@@ -1506,6 +1510,9 @@ name.
    * - ``+bod_ratio33``, ``+bod_ratio18``
      - tap over rail in each range
      - divider with the core on its tap, rail 50 mV either side of the trip
+   * - ``+bod_release_ratio33``, ``+bod_release_ratio18``
+     - tap over rail on the release tap in each range
+     - the same divider with hyst high and reset_n low, rail 50 mV either side of 2.96 V and 1.66 V
    * - ``+bod_offset_mv``
      - vtap minus vrefc at which the decision turns
      - the decision bench's threshold search
@@ -1531,8 +1538,9 @@ name.
 The model bench (``benches/model.tcl``, run by the sign-off command at tt) makes these block
 simulations on the extracted core and the schematic divider, runs the trip search of
 ``benches/trip_search.inc`` on the whole monitor with the decision read at the latch, runs the same
-search on the model in Icarus, and writes the parameters to ``params.args`` in its run folder,
-which ``make model-ramp``, ``model-phases`` and ``model-ripple`` read from
+search on the model in Icarus, searches the model's release level with hyst high and por_n low
+(the same bisection with the rail stepping up), and writes the parameters to ``params.args`` in its
+run folder, which ``make model-ramp``, ``model-phases`` and ``model-ripple`` read from
 ``build/model/params_tt.args``. Both searches bisect 60 mV about the nominal trip eight times, so
 they land on one grid of 0.23 mV.
 
@@ -1582,12 +1590,23 @@ Logic testbenches
 decisions below, release after exactly sixteen above, a single dip and two single dips one decision
 apart without assertion, a dip at the fifteenth decision above that restarts the release count,
 por_n low at the start and during operation, the shifter delay, and reset held while vdd is below
-its trip or vrst is absent. A clock edge that never comes counts as a failed check.
+its trip or vrst is absent. It runs every case with hyst low and again with hyst high, where a rail
+above the release level leaves them unchanged, and then a sequence with the rail half a gap below
+the trip, between the levels and half a gap above the release level. With hyst high reset is held
+between the levels after por_n and after a fall, released sixteen decisions above the release level
+and asserted below the trip, and hyst raised during a release count restarts it. Lowered while
+reset is asserted, hyst lets reset go between the levels, as it does with hyst low throughout. A
+clock edge that never comes counts as a failed check, and so does an unknown reset_n at any time
+after the first por_n.
 ``tb/bod_reset_tb.sv`` drives ``bod_debounce`` with ``below`` unknown for the first three falling
 edges after por_n, beside the model with its clock starting high, and checks that brownout and
 reset_n are never unknown after por_n. ``benches/logic.tcl`` runs both and prints their failures as
-one figure. In the run of ``signoff sim`` on the logic bench the two made 2920 and 664 checks and
-none failed. The planted fault ``debounce_release_count.patch`` made 708 of them fail.
+one figure. In ``signoff sim signoff/lawful_rail.toml logic`` on the hysteresis change the two made
+9884 and 664 checks and none failed. With ``debounce_release_count.patch`` applied, ``tclsh
+benches/logic.tcl`` on a patched copy counted 2168 failures. ``tests/cases/model/run_model_tests.tcl``
+runs the monitor testbench on copies of the model without the release tap, with the release tap
+whatever reset or hyst does, with the two ratios swapped, and with reset_n unknown for 1 ns, and
+each must fail checks.
 
 In RTL simulation ``bod_debounce`` counts an unknown decision towards release, because the
 comparison ``brownout == below`` is then unknown and falls through to the count. The SR latch never

@@ -3,6 +3,7 @@
 module bod_monitor_model (
   input  real  vmon,
   input  logic range18,
+  input  logic hyst,
   input  real  vref,
   input  logic clk,
   input  logic por_n,
@@ -14,6 +15,8 @@ module bod_monitor_model (
 
   real ratio33;
   real ratio18;
+  real release_ratio33;
+  real release_ratio18;
   real offset_mv;
   real decision_ns;
   real tap_tau_ns;
@@ -27,6 +30,7 @@ module bod_monitor_model (
   real tap_target;
   real tap_time;
 
+  logic release_tap;
   logic below;
   logic brownout;
   logic por_gated;
@@ -86,9 +90,19 @@ module bod_monitor_model (
     return (range18 ? ratio18 : ratio33) * (vmon - vss);
   endfunction
 
+  // The release tap sits next to the trip tap on the string and lags the rail with it, so the
+  // switch scales the tap at once. An unknown release selects the release tap, which holds reset
+  // to the higher level.
+  function automatic real release_scale();
+    if (release_tap === 1'b0) return 1.0;
+    return range18 ? release_ratio18 / ratio18 : release_ratio33 / ratio33;
+  endfunction
+
   initial begin
     ratio33     = plusarg_real("bod_ratio33");
     ratio18     = plusarg_real("bod_ratio18");
+    release_ratio33 = plusarg_real("bod_release_ratio33");
+    release_ratio18 = plusarg_real("bod_release_ratio18");
     offset_mv   = plusarg_real("bod_offset_mv");
     decision_ns = plusarg_real("bod_decision_ns");
     tap_tau_ns  = plusarg_real("bod_tap_tau_ns");
@@ -98,6 +112,10 @@ module bod_monitor_model (
     vref_level_v = plusarg_real("bod_vref_level_v");
     if (tap_tau_ns < 0.0 || decision_ns < 0.0 || shifter_ns < 0.0)
       $fatal(1, "bod_monitor_model: +bod_tap_tau_ns, +bod_decision_ns and +bod_shifter_ns must not be negative");
+    if (!(release_ratio33 > 0.0 && release_ratio33 < ratio33))
+      $fatal(1, "bod_monitor_model: +bod_release_ratio33 must lie above zero and below +bod_ratio33");
+    if (!(release_ratio18 > 0.0 && release_ratio18 < ratio18))
+      $fatal(1, "bod_monitor_model: +bod_release_ratio18 must lie above zero and below +bod_ratio18");
 
     // No delay stands between reading vmon here and waiting on it below, so a change made at
     // time 0 by another process is seen either way.
@@ -113,9 +131,14 @@ module bod_monitor_model (
     end
   end
 
+  // release tap select
+  // hyst and reset_n are both in the vrst domain. A hyst left open is pulled low in the divider.
+  assign release_tap = (hyst === 1'bz ? 1'b0 : hyst) && !reset_n;
+
   // comparator and SR latch
   always @(posedge clk)
-    if (ready) below <= #(decision_ns) (tap_at($realtime) < vref - vss + offset_mv * 1.0e-3);
+    if (ready)
+      below <= #(decision_ns) (tap_at($realtime) * release_scale() < vref - vss + offset_mv * 1.0e-3);
 
   // debounce
   // Neither detector has hysteresis in DC, so one level serves each input rising and falling.

@@ -10,6 +10,7 @@ module bod_model_phases;
   real vss = 0.0;
   real vrst = 3.3;
   logic range18 = 1'b0;
+  logic hyst = 1'b0;
   logic clk = 1'b0;
   logic por_n;
   logic reset_n;

@@ -11,6 +11,7 @@ module bod_model_trip;
   real vss = 0.0;
   real vrst = 3.3;
   logic range18 = 1'b0;
+  logic hyst = 1'b0;
   logic clk = 1'b0;
   logic por_n = 1'b1;
   logic reset_n;
@@ -39,21 +40,25 @@ module bod_model_trip;
     return value;
   endfunction
 
-  // The rail sits 20 mV above the level for at least twenty tap time constants, then steps down
-  // with a 10 ns edge. As in the transistor search, whose run starts half a period before the
-  // step, the step starts half a period before a rising edge and below is sampled 4.5 and 5.5
-  // periods after the run's start, so the fourth and fifth decisions after the step are read.
-  task automatic try_level(input real level, output bit is_below);
+  // The rail sits 20 mV beyond the level for at least twenty tap time constants, then steps to it
+  // with a 10 ns edge, down for the trip and up for the release level. As in the transistor
+  // search, whose run starts half a period before the step, the step starts half a period before
+  // a rising edge and below is sampled 4.5 and 5.5 periods after the run's start, so the fourth
+  // and fifth decisions after the step are read. The level counts as below unless both read above
+  // in the release search, and as above unless both read below in the trip search.
+  task automatic try_level(input real level, input bit rising, output bit is_below);
     real settle_end;
     real step_start;
+    real side;
     logic first;
     logic second;
-    vmon = level + 0.02;
+    side = rising ? -0.02 : 0.02;
+    vmon = level + side;
     settle_end = $realtime + 20.0 * dut.tap_tau_ns;
     step_start = $ceil((settle_end - Period / 2) / Period) * Period + Period / 2;
     #(step_start - $realtime);
     for (int i = 1; i <= 20; i++) begin
-      vmon = level + 0.02 * (1.0 - i / 20.0);
+      vmon = level + side * (1.0 - i / 20.0);
       #0.5;
     end
     #(step_start + SettleCycles * Period - $realtime);
@@ -62,8 +67,17 @@ module bod_model_trip;
     second = dut.below;
     if ($isunknown({first, second}))
       $fatal(1, "bod_model_trip: below is unknown at %0.6f V", level);
-    is_below = first && second;
+    is_below = rising ? first || second : first && second;
   endtask
+
+  // release search: hyst high and por_n low hold reset, so the release tap is in use
+  function automatic bit release_search();
+    string text;
+    if (!$value$plusargs("release=%s", text)) return 0;
+    if (text != "0" && text != "1")
+      $fatal(1, "bod_model_trip: +release must be 0 or 1, not '%s'", text);
+    return text == "1";
+  endfunction
 
   initial begin
     real nominal;
@@ -76,7 +90,9 @@ module bod_model_trip;
     bit is_below;
     bit moved_low;
     bit moved_high;
+    bit rising;
 
+    rising      = release_search();
     range_value = search_arg("range18");
     nominal     = search_arg("nominal");
     span        = search_arg("span");
@@ -86,6 +102,8 @@ module bod_model_trip;
     if (!(span > 0.0) || halvings < 1.0 || halvings != $floor(halvings))
       $fatal(1, "bod_model_trip: +span must be above zero and +halvings a whole number from 1");
     range18 = range_value == 1.0;
+    hyst    = rising;
+    por_n   = !rising;
 
     // bisection
     moved_low  = 0;
@@ -94,7 +112,7 @@ module bod_model_trip;
     high = nominal + span;
     for (int count = 0; count < halvings; count++) begin
       level = (low + high) / 2;
-      try_level(level, is_below);
+      try_level(level, rising, is_below);
       if (is_below) begin
         low = level;
         moved_low = 1;
@@ -105,8 +123,10 @@ module bod_model_trip;
     end
 
     if (!(moved_low && moved_high))
-      $fatal(1, "bod_model_trip: the trip lies outside %0.6f V +- %0.6f V", nominal, span);
-    $display("trip_v = %0.6f", (low + high) / 2);
+      $fatal(1, "bod_model_trip: the %s lies outside %0.6f V +- %0.6f V",
+             rising ? "release level" : "trip", nominal, span);
+    if (rising) $display("release_v = %0.6f", (low + high) / 2);
+    else $display("trip_v = %0.6f", (low + high) / 2);
     $finish(0);
   end
 

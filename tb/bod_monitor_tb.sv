@@ -8,6 +8,7 @@ module bod_monitor_tb;
   real vss = 0.0;
   real vrst = 3.3;
   logic range18 = 1'b0;
+  logic hyst = 1'b0;
   logic clk = 1'b0;
   logic por_n;
   logic reset_n;
@@ -21,6 +22,8 @@ module bod_monitor_tb;
   int checks = 0;
   int failures = 0;
   bit supplies_up = 1;
+  bit watching = 0;
+  real periods[2] = '{100.0, 1000.0};
 
   always begin
     clk = 1'b1;
@@ -38,6 +41,13 @@ module bod_monitor_tb;
                what, dut.below, dut.brownout, reset_n);
     end
   endtask
+
+  // an unknown reset_n at any time after the first por_n
+  always @(reset_n)
+    if (watching && $isunknown(reset_n)) begin
+      failures++;
+      $display("FAIL %s at %0.2f ns: reset_n is unknown (%b)", case_name, $realtime, reset_n);
+    end
 
   // A lost edge is a failed check, so a stopped clock can't pass.
   task automatic wait_edge(input bit rising);
@@ -83,19 +93,25 @@ module bod_monitor_tb;
   endtask
 
   // sixteen decisions above release reset, the first fifteen don't
-  task automatic expect_release(input string what);
-    decide_times(15, 0, 1, rail_high, {what, ", decisions 1 to 15 above"});
-    decide(0, 0, rail_high, {what, ", decision 16 above"});
+  task automatic release_after(input real held_rail, input real next_rail, input string what);
+    decide_times(15, 0, 1, held_rail, {what, ", decisions 1 to 15 above"});
+    decide(0, 0, next_rail, {what, ", decision 16 above"});
   endtask
 
-  task automatic run_case(input bit range, input real clock_period);
+  task automatic expect_release(input string what);
+    release_after(rail_high, rail_high, what);
+  endtask
+
+  // The rail above the release level (rail_high) leaves every case as it was with hyst low.
+  task automatic run_case(input bit range, input real clock_period, input bit hyst_level);
     real trip;
     period  = clock_period;
     range18 = range;
+    hyst    = hyst_level;
     trip    = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.ratio18 : dut.ratio33);
     rail_high = 1.1 * trip;
     rail_low  = 0.75 * trip;
-    $sformat(case_name, "%s range, %0.0f ns clock", range ? "1.8 V" : "3.3 V", period);
+    $sformat(case_name, "%s range, %0.0f ns clock, hyst %b", range ? "1.8 V" : "3.3 V", period, hyst);
 
     // por_n low holds reset with the rail high
     vmon  = rail_high;
@@ -103,6 +119,8 @@ module bod_monitor_tb;
     #0.01;
     check(dut.brownout === 1'b1, "brownout as por_n falls");
     decide_times(3, 0, 1, rail_high, "por_n low");
+    check(!$isunknown(reset_n), "reset_n known with por_n low");
+    watching = 1;
     #(period / 4);
     por_n = 1'b1;
     expect_release("after por_n");
@@ -191,13 +209,89 @@ module bod_monitor_tb;
     expect_release("after vref returns");
   endtask
 
+  // With hyst high the release tap is in use while reset is asserted, so reset is released only
+  // above the release level and asserted at the falling trip. Between the levels the rail moves by
+  // one gap at a time, so the tap settles well within a fast period.
+  task automatic run_hysteresis(input bit range, input real clock_period);
+    real trip;
+    real release_level;
+    real gap;
+    real above_release;
+    real between;
+    real below_trip;
+    period  = clock_period;
+    range18 = range;
+    trip    = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.ratio18 : dut.ratio33);
+    release_level = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.release_ratio18 : dut.release_ratio33);
+    gap           = release_level - trip;
+    above_release = release_level + gap / 2;
+    between       = trip + gap / 2;
+    below_trip    = trip - gap / 2;
+    rail_high     = 1.1 * trip;
+    $sformat(case_name, "%s range, %0.0f ns clock, hysteresis", range ? "1.8 V" : "3.3 V", period);
+    check(gap > 0.0, "release level above the trip");
+
+    // por_n low with the rail between the levels
+    wait_edge(1);
+    #(period / 4);
+    hyst  = 1'b1;
+    por_n = 1'b0;
+    vmon  = between;
+    #0.01;
+    check(dut.brownout === 1'b1, "brownout as por_n falls");
+    #(20.0 * dut.tap_tau_ns + dut.shifter_ns + 0.5);
+    check(reset_n === 1'b0, "reset_n with por_n low");
+    decide_times(3, 1, 1, between, "por_n low, between the levels");
+    #(period / 4);
+    por_n = 1'b1;
+    decide_times(20, 1, 1, between, "hyst high, held between the levels");
+    decide(1, 1, above_release, "hyst high, last decision between the levels");
+    release_after(above_release, between, "hyst high, above the release level");
+
+    // released, the trip tap holds between the levels
+    decide_times(19, 0, 0, between, "hyst high, released between the levels");
+    decide(0, 0, below_trip, "hyst high, before a fall");
+    decide(1, 0, below_trip, "hyst high, fall, decision 1 below");
+    decide(1, 1, between, "hyst high, fall, decision 2 below");
+    decide_times(5, 1, 1, between, "hyst high, asserted between the levels");
+
+    // hyst lowered while asserted: the trip tap is back, so the release comes between the levels
+    hyst = 1'b0;
+    release_after(between, between, "hyst lowered while asserted");
+
+    // hyst raised while released changes nothing
+    hyst = 1'b1;
+    decide_times(5, 0, 0, between, "hyst raised while released");
+
+    // hyst low asserts at the trip and releases between the levels, as without hysteresis
+    hyst = 1'b0;
+    decide(0, 0, below_trip, "hyst low, before a fall");
+    decide(1, 0, below_trip, "hyst low, fall, decision 1 below");
+    decide(1, 1, between, "hyst low, fall, decision 2 below");
+    decide_times(5, 0, 1, between, "hyst low, decisions 1 to 5 above between the levels");
+
+    // hyst raised during the release count restarts it and holds reset
+    hyst = 1'b1;
+    decide_times(10, 1, 1, between, "hyst raised during the release count");
+    decide(1, 1, above_release, "hyst raised, last decision between the levels");
+    release_after(above_release, rail_high, "hyst raised, above the release level");
+    decide_times(2, 0, 0, rail_high, "hyst high, released above the levels");
+    hyst = 1'b0;
+  endtask
+
   // por_n falls after time 0, so the debounce sees the edge whatever order the processes start in
   initial begin
     #1;
-    run_case(0, 100.0);
-    run_case(1, 100.0);
-    run_case(0, 1000.0);
-    run_case(1, 1000.0);
+    // The clock's half period in flight ends before a shorter one starts, so the slow clock
+    // comes last.
+    foreach (periods[i]) begin
+      for (int level = 0; level <= 1; level++) begin
+        run_case(0, periods[i], level);
+        run_case(1, periods[i], level);
+      end
+      run_hysteresis(0, periods[i]);
+      run_hysteresis(1, periods[i]);
+    end
     if (checks == 0) failures++;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

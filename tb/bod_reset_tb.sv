@@ -12,6 +12,7 @@ module bod_reset_tb;
   real vss = 0.0;
   real vrst = 3.3;
   logic range18 = 1'b0;
+  logic hyst = 1'b0;
   logic clk = 1'b1;
   logic por_n;
   logic reset_n;

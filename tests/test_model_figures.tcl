@@ -37,17 +37,28 @@ tap_lag33_ns = -9.863
 reference_error_mv = -0.0108
 ratio18 = 0.370675
 reference_error_mv = 0.0143
+release_ratio33 = 0.202535
+release_ratio18 = 0.361988
 time_ns = 2.61
 time_ns = 3.70}
 set figures [figures_of_text $log known]
 expect "ratio33" 0.206887 {one_figure $figures ratio33 known}
 expect "ratio18" 0.370675 {one_figure $figures ratio18 known}
+expect "release_ratio33" 0.202535 {one_figure $figures release_ratio33 known}
+expect "release_ratio18" 0.361988 {one_figure $figures release_ratio18 known}
 expect "both reference errors, in order" {-0.0108 0.0143} {all_figures $figures reference_error_mv 2 known}
 expect "measure lines are not figures" 0 {dict exists $figures tap_cross}
 expect_error "a figure printed twice taken as one" {one_figure $figures time_ns known}
 expect_error "a missing figure" {one_figure $figures offset_mv known}
 expect_error "a figure printed too few times" {all_figures $figures time_ns 3 known}
 expect_error "a garbled figure" {figures_of_text "ratio33 = 0.2o6" garbled}
+expect_error "a missing release ratio" {
+    one_figure [figures_of_text "ratio33 = 0.206845\nratio18 = 0.370607" known] release_ratio33 known
+}
+expect_error "a garbled release ratio" {figures_of_text "release_ratio18 = 0.36l988" garbled}
+expect_error "a release ratio printed twice" {
+    one_figure [figures_of_text "release_ratio33 = 0.2025\nrelease_ratio33 = 0.2026" twice] release_ratio33 twice
+}
 expect_error "an empty figure" {figures_of_text "later_ns = " empty}
 expect_error "a missing log" {figures_of_log /nonexistent/model.log}
 
@@ -60,6 +71,10 @@ expect_error "nothing to pick" {largest {}}
 # model minus transistors, so a model that trips high is positive
 expect "model above" 1.5 {difference_mv 2.9015 2.9000}
 expect "model below" -2.0 {difference_mv 1.6180 1.6200}
+
+# the model's hysteresis, release level minus falling trip
+expect "hysteresis, 3.3 V range" 61.9 {difference_mv 2.9608 2.8989}
+expect "hysteresis, 1.8 V range" 38.6 {difference_mv 1.6566 1.6180}
 
 # tap lag as the model's time constant
 expect "a lag" 12.5 {lag_to_time_constant 12.5}

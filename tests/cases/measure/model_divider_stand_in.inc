@@ -1,12 +1,14 @@
-* ideal stand-ins for the model bench's divider measurement: ratios 0.2 and 0.375, first-order
-* lags of 10 ns and 30 ns, and vrefc 2 mV above vref
+* ideal stand-ins for the model bench's divider measurement: ratios 0.2 and 0.375, release
+* ratios 0.19 and 0.35 with hyst high and reset_n low, first-order lags of 10 ns and 30 ns, and
+* vrefc 2 mV above vref
 .param vdd=1.2 vrst=3.3
 
 .subckt bod_divider vmon range18 hyst reset_n vref vtap vrefc vrst vss
-btarget33 target33 vss v = v(vmon, vss) * 0.2
+brelease release vss v = v(hyst, vss) > v(vrst, vss) / 2 && v(reset_n, vss) < v(vrst, vss) / 2 ? 1 : 0
+btarget33 target33 vss v = v(vmon, vss) * (v(release, vss) > 0.5 ? 0.19 : 0.2)
 rlag33 target33 lag33 10k
 clag33 lag33 vss 1p
-btarget18 target18 vss v = v(vmon, vss) * 0.375
+btarget18 target18 vss v = v(vmon, vss) * (v(release, vss) > 0.5 ? 0.35 : 0.375)
 rlag18 target18 lag18 30k
 clag18 lag18 vss 1p
 btap vtap vss v = v(range18, vss) > 0.5 ? v(lag18, vss) : v(lag33, vss)

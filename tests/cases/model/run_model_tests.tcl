@@ -97,7 +97,8 @@ set trip_image [file join $work trip.vvp]
 run_logged [file join $work trip.compile.log] iverilog -g2012 -o $trip_image tb/bod_model_trip.sv \
     model/bod_monitor_model.sv rtl/bod_debounce.sv
 
-set base_parameters [dict create bod_ratio33 0.2 bod_ratio18 0.375 bod_offset_mv 0 \
+set base_parameters [dict create bod_ratio33 0.2 bod_ratio18 0.375 bod_release_ratio33 0.19 \
+    bod_release_ratio18 0.36 bod_offset_mv 0 \
     bod_decision_ns 2.6 bod_tap_tau_ns 40 bod_shifter_ns 3 bod_vdd_trip_v 0.9 bod_vrst_trip_v 1.7 bod_vref_level_v 0.45]
 
 # exit status and output of one search
@@ -117,11 +118,13 @@ proc trip_run {parameters search} {
 
 set search33 {+range18=0 +nominal=2.90 +span=0.12 +halvings=10}
 set search18 {+range18=1 +nominal=1.62 +span=0.08 +halvings=10}
+set release33 {+range18=0 +nominal=3.15 +span=0.12 +halvings=10 +release=1}
+set release18 {+range18=1 +nominal=1.66 +span=0.08 +halvings=10 +release=1}
 
 # a model that stops on its parameters names the one at fault
 proc expect_stop {name parameters search pattern} {
     lassign [trip_run $parameters $search] status output
-    set ok [expr {$status != 0 && [regexp $pattern $output] && ![regexp {trip_v =} $output]}]
+    set ok [expr {$status != 0 && [regexp $pattern $output] && ![regexp {(trip|release)_v =} $output]}]
     result $ok $name "(exit status $status, output: [string trim $output])"
 }
 
@@ -135,6 +138,20 @@ foreach parameter [dict keys $base_parameters] {
 }
 expect_stop "negative tap time constant" [dict replace $base_parameters bod_tap_tau_ns -1] $search33 \
     {bod_tap_tau_ns, \+bod_decision_ns and \+bod_shifter_ns must not be negative}
+foreach {name ratio} {bod_release_ratio33 0.2 bod_release_ratio18 0.4 bod_release_ratio33 0
+        bod_release_ratio18 -0.36} {
+    set trip_ratio [string map {release_ {}} $name]
+    expect_stop "+$name=$ratio" [dict replace $base_parameters $name $ratio] $search33 \
+        "\\+$name must lie above zero and below \\+$trip_ratio"
+}
+expect_stop "+release=2" $base_parameters {+range18=0 +nominal=3.15 +span=0.12 +halvings=10 +release=2} \
+    {\+release must be 0 or 1, not '2'}
+expect_stop "+release=yes" $base_parameters {+range18=0 +nominal=3.15 +span=0.12 +halvings=10 +release=yes} \
+    {\+release must be 0 or 1, not 'yes'}
+expect_stop "release level above the bracket" $base_parameters \
+    {+range18=0 +nominal=3.0 +span=0.12 +halvings=10 +release=1} {release level lies outside}
+expect_stop "release level below the bracket" $base_parameters \
+    {+range18=0 +nominal=3.3 +span=0.12 +halvings=10 +release=1} {release level lies outside}
 expect_stop "search without +nominal" $base_parameters {+range18=0 +span=0.12 +halvings=10} \
     {\+nominal is missing}
 expect_stop "trip below the bracket" $base_parameters {+range18=0 +nominal=3.3 +span=0.12 +halvings=10} \
@@ -142,15 +159,18 @@ expect_stop "trip below the bracket" $base_parameters {+range18=0 +nominal=3.3 +
 expect_stop "trip above the bracket" $base_parameters {+range18=0 +nominal=2.6 +span=0.12 +halvings=10} \
     {trip lies outside}
 
-# the trip is vref plus the offset over the ratio, to within one final bracket
+# the trip is vref plus the offset over the ratio, to within one final bracket, and the release
+# level the same over the release ratio
 proc expect_trip {name parameters search expected} {
     lassign [trip_run $parameters $search] status output
-    set lines [regexp -all -inline -line {^trip_v = .*$} $output]
+    set figure [expr {[string match *+release=1* $search] ? "release_v" : "trip_v"}]
+    set other [expr {$figure eq "trip_v" ? "release_v" : "trip_v"}]
+    set lines [regexp -all -inline -line "^$figure = .*\$" $output]
     regexp {\+span=([0-9.]+)} $search -> span
     regexp {\+halvings=([0-9]+)} $search -> halvings
     set tolerance [expr {2.0 * $span / 2 ** $halvings}]
-    if {$status != 0 || [llength $lines] != 1
-            || ![regexp {^trip_v = ([0-9]+\.[0-9]{6})$} [lindex $lines 0] -> trip]} {
+    if {$status != 0 || [llength $lines] != 1 || [regexp "$other =" $output]
+            || ![regexp "^$figure = (\[0-9\]+\\.\[0-9\]{6})\$" [lindex $lines 0] -> trip]} {
         result 0 $name "(exit status $status, output: [string trim $output])"
         return
     }
@@ -168,12 +188,84 @@ expect_trip "3.3 V range, offset written 1e0" [dict replace $base_parameters bod
 expect_trip "1.8 V range, ratio 0.375, no offset" $base_parameters $search18 1.600
 expect_trip "1.8 V range, ratio 0.375, offset +1 mV" [dict replace $base_parameters bod_offset_mv 1] \
     $search18 [expr {0.601 / 0.375}]
-expect_trip "3.3 V range ignores the 1.8 V ratio" [dict replace $base_parameters bod_ratio18 0.3] \
+expect_trip "3.3 V range ignores the 1.8 V ratio" [dict replace $base_parameters bod_ratio18 0.4] \
     $search33 3.000
 expect_trip "3.3 V range, tap without lag" [dict replace $base_parameters bod_tap_tau_ns 0] \
     $search33 3.000
 expect_trip "1.8 V range ignores the 3.3 V ratio" [dict replace $base_parameters bod_ratio33 0.25] \
     $search18 1.600
+expect_trip "falling trip ignores the release ratio" [dict replace $base_parameters bod_release_ratio33 0.15] \
+    $search33 3.000
+expect_trip "hyst low by default, +release=0" $base_parameters \
+    {+range18=0 +nominal=2.90 +span=0.12 +halvings=10 +release=0} 3.000
+expect_trip "3.3 V release level, ratio 0.19" $base_parameters $release33 [expr {0.6 / 0.19}]
+expect_trip "3.3 V release level, offset +1 mV" [dict replace $base_parameters bod_offset_mv 1] \
+    $release33 [expr {0.601 / 0.19}]
+expect_trip "3.3 V release level, offset -1 mV" [dict replace $base_parameters bod_offset_mv -1] \
+    $release33 [expr {0.599 / 0.19}]
+expect_trip "3.3 V release level ignores the trip ratio" [dict replace $base_parameters bod_ratio33 0.25] \
+    $release33 [expr {0.6 / 0.19}]
+expect_trip "3.3 V release level ignores the 1.8 V release ratio" \
+    [dict replace $base_parameters bod_release_ratio18 0.3] $release33 [expr {0.6 / 0.19}]
+expect_trip "3.3 V release level, tap without lag" [dict replace $base_parameters bod_tap_tau_ns 0] \
+    $release33 [expr {0.6 / 0.19}]
+expect_trip "1.8 V release level, ratio 0.36" $base_parameters $release18 [expr {0.6 / 0.36}]
+expect_trip "1.8 V release level ignores the 3.3 V release ratio" \
+    [dict replace $base_parameters bod_release_ratio33 0.15] $release18 [expr {0.6 / 0.36}]
+
+# the self-checking testbench on models with the hysteresis broken; each must fail checks
+proc model_variant {name from to} {
+    global work
+    set text [text_of model/bod_monitor_model.sv]
+    if {[string first $from $text] < 0} {
+        error "the model has no '$from' to change"
+    }
+    set path [file join $work model_$name.sv]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+proc monitor_failures {name model} {
+    global work model_parameters
+    set image [file join $work monitor_$name.vvp]
+    set log [file join $work monitor_$name.log]
+    run_logged [file join $work monitor_$name.compile.log] iverilog -g2012 -o $image \
+        tb/bod_monitor_tb.sv $model rtl/bod_debounce.sv
+    run_logged $log vvp -n $image {*}$model_parameters
+    set text [text_of $log]
+    return [list [failures_of $text] $text]
+}
+
+proc expect_monitor_failures {tag name from to pattern} {
+    if {[catch {monitor_failures $tag [model_variant $tag $from $to]} outcome]} {
+        result 0 "testbench fails on a model with $name" "(error: $outcome)"
+        return
+    }
+    lassign $outcome failures text
+    result [expr {$failures > 0 && [regexp $pattern $text]}] "testbench fails on a model with $name" \
+        "($failures failures)"
+}
+
+set release_select {assign release_tap = (hyst === 1'bz ? 1'b0 : hyst) && !reset_n;}
+set reset_output {assign reset_n = vdd_ok && vrst_ok && shifted;}
+expect_value "testbench passes on the model" 0 {
+    lindex [monitor_failures unchanged model/bod_monitor_model.sv] 0
+}
+expect_monitor_failures no_release "no release tap" $release_select {assign release_tap = 1'b0;} \
+    {FAIL [^\n]*hysteresis[^\n]*held between the levels}
+expect_monitor_failures without_reset "the release tap whatever reset does" $release_select \
+    {assign release_tap = (hyst === 1'bz ? 1'b0 : hyst);} {FAIL [^\n]*released between the levels}
+expect_monitor_failures without_hyst "the release tap whatever hyst is" $release_select \
+    {assign release_tap = !reset_n;} {FAIL [^\n]*hyst (lowered|low,)}
+expect_monitor_failures swapped "the trip and release ratios swapped" \
+    {return range18 ? release_ratio18 / ratio18 : release_ratio33 / ratio33;} \
+    {return range18 ? ratio18 / release_ratio18 : ratio33 / release_ratio33;} {FAIL [^\n]*hysteresis}
+expect_monitor_failures unknown "reset_n unknown for 1 ns" $reset_output \
+    "logic glitch = 1'b0;\ninitial #50000.2 glitch = 1'b1;\ninitial #50001.2 glitch = 1'b0;
+assign reset_n = glitch ? 1'bx : vdd_ok && vrst_ok && shifted;" \
+    {reset_n is unknown}
 
 puts "passed = $passed"
 puts "failed = $failed"
