@@ -1551,6 +1551,15 @@ an offset of -0.35 mV, a decision delay of 2.61 ns, a shifter delay of 2.96 ns (
 release) and a vdd trip of 0.794 V. The bench took 5.9 minutes on one core, most of it in the two
 transistor searches.
 
+With the release taps (``signoff sim signoff/lawful_rail.toml model`` at tt, then at slow and fast,
+on the change that gave the model its hyst input) the release ratios were 0.202535 and 0.361988 at
+tt, 0.202508 and 0.36193 at slow and 0.20256 and 0.36202 at fast. The model's release level lay
+61.9 mV above its falling trip in the 3.3 V range and 38.6 mV above it in the 1.8 V range at tt
+(61.6 and 38.6 mV at slow, 61.9 and 38.6 mV at fast), within one search step of the drawn 61.7 and
+38.5 mV. The model's falling trip minus the transistors' was -0.005 and -0.702 mV at tt, 0.941 and
+-0.937 mV at slow and 1.639 and 0.004 mV at fast. The two release runs added 10 s to the divider
+simulation, and the bench took 5.7 minutes at tt. The transistors' release level is not searched.
+
 The tap leads the rail
 ~~~~~~~~~~~~~~~~~~~~~~
 
