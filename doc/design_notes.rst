@@ -1490,7 +1490,11 @@ Real-number model
 ``model/bod_monitor_model.sv`` models the whole monitor for chip simulation in Icarus. The tap is
 the selected ratio times the rail through a first-order lag, integrated exactly between events. At
 each rising clock edge the comparator decides whether the tap lies below vref plus the core's
-offset, and ``below`` takes that decision after the decision delay. The debounce is
+offset, and ``below`` takes that decision after the decision delay. While hyst is high and reset_n
+is low the release tap is in use, and the model scales the tap by the release ratio over the trip
+ratio at once, because the release tap sits one or two units below the trip tap on the same string
+and lags the rail with it. A hyst left open (z) counts as low, as the divider's pull-down makes it,
+and an unknown hyst selects the release tap while reset is asserted. The debounce is
 ``rtl/bod_debounce.sv`` itself. reset_n follows brownout through the shifter delay, and is low
 while vdd is below the shifter's detector trip or vrst is below the vrst detector's trip. The
 debounce block is held in reset while vrst is below that trip or vref is below the vref detector's
@@ -1506,6 +1510,9 @@ name.
    * - ``+bod_ratio33``, ``+bod_ratio18``
      - tap over rail in each range
      - divider with the core on its tap, rail 50 mV either side of the trip
+   * - ``+bod_release_ratio33``, ``+bod_release_ratio18``
+     - tap over rail on the release tap in each range
+     - the same divider with hyst high and reset_n low, rail 50 mV either side of 2.96 V and 1.66 V
    * - ``+bod_offset_mv``
      - vtap minus vrefc at which the decision turns
      - the decision bench's threshold search
@@ -1531,8 +1538,9 @@ name.
 The model bench (``benches/model.tcl``, run by the sign-off command at tt) makes these block
 simulations on the extracted core and the schematic divider, runs the trip search of
 ``benches/trip_search.inc`` on the whole monitor with the decision read at the latch, runs the same
-search on the model in Icarus, and writes the parameters to ``params.args`` in its run folder,
-which ``make model-ramp``, ``model-phases`` and ``model-ripple`` read from
+search on the model in Icarus, searches the model's release level with hyst high and por_n low
+(the same bisection with the rail stepping up), and writes the parameters to ``params.args`` in its
+run folder, which ``make model-ramp``, ``model-phases`` and ``model-ripple`` read from
 ``build/model/params_tt.args``. Both searches bisect 60 mV about the nominal trip eight times, so
 they land on one grid of 0.23 mV.
 
@@ -1542,6 +1550,15 @@ above them in the 1.8 V range (1.6178 V against 1.6171 V), with ratios of 0.2068
 an offset of -0.35 mV, a decision delay of 2.61 ns, a shifter delay of 2.96 ns (1.91 ns on
 release) and a vdd trip of 0.794 V. The bench took 5.9 minutes on one core, most of it in the two
 transistor searches.
+
+With the release taps (``signoff sim signoff/lawful_rail.toml model`` at tt, then at slow and fast,
+on the change that gave the model its hyst input) the release ratios were 0.202535 and 0.361988 at
+tt, 0.202508 and 0.36193 at slow and 0.20256 and 0.36202 at fast. The model's release level lay
+61.9 mV above its falling trip in the 3.3 V range and 38.6 mV above it in the 1.8 V range at tt
+(61.6 and 38.6 mV at slow, 61.9 and 38.6 mV at fast), within one search step of the drawn 61.7 and
+38.5 mV. The model's falling trip minus the transistors' was -0.005 and -0.702 mV at tt, 0.941 and
+-0.937 mV at slow and 1.639 and 0.004 mV at fast. The two release runs added 10 s to the divider
+simulation, and the bench took 5.7 minutes at tt. The transistors' release level is not searched.
 
 The tap leads the rail
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1582,12 +1599,23 @@ Logic testbenches
 decisions below, release after exactly sixteen above, a single dip and two single dips one decision
 apart without assertion, a dip at the fifteenth decision above that restarts the release count,
 por_n low at the start and during operation, the shifter delay, and reset held while vdd is below
-its trip or vrst is absent. A clock edge that never comes counts as a failed check.
+its trip or vrst is absent. It runs every case with hyst low and again with hyst high, where a rail
+above the release level leaves them unchanged, and then a sequence with the rail half a gap below
+the trip, between the levels and half a gap above the release level. With hyst high reset is held
+between the levels after por_n and after a fall, released sixteen decisions above the release level
+and asserted below the trip, and hyst raised during a release count restarts it. Lowered while
+reset is asserted, hyst lets reset go between the levels, as it does with hyst low throughout. A
+clock edge that never comes counts as a failed check, and so does an unknown reset_n at any time
+after the first por_n.
 ``tb/bod_reset_tb.sv`` drives ``bod_debounce`` with ``below`` unknown for the first three falling
 edges after por_n, beside the model with its clock starting high, and checks that brownout and
 reset_n are never unknown after por_n. ``benches/logic.tcl`` runs both and prints their failures as
-one figure. In the run of ``signoff sim`` on the logic bench the two made 2920 and 664 checks and
-none failed. The planted fault ``debounce_release_count.patch`` made 708 of them fail.
+one figure. In ``signoff sim signoff/lawful_rail.toml logic`` on the hysteresis change the two made
+9884 and 664 checks and none failed. With ``debounce_release_count.patch`` applied, ``tclsh
+benches/logic.tcl`` on a patched copy counted 2168 failures. ``tests/cases/model/run_model_tests.tcl``
+runs the monitor testbench on copies of the model without the release tap, with the release tap
+whatever reset or hyst does, with the two ratios swapped, and with reset_n unknown for 1 ns, and
+each must fail checks.
 
 In RTL simulation ``bod_debounce`` counts an unknown decision towards release, because the
 comparison ``brownout == below`` is then unknown and falls through to the count. The SR latch never
