@@ -1,6 +1,6 @@
 # stand-in model parameters
 # The count checks need only a tap that settles within a fast period, so these are the divider's
-# drawn tap ratios (48/232 and 86/232, release taps 47/232 and 84/232), no offset and round
+# drawn tap ratios (24/116 and 43/116, release taps 23.5/116 and 42/116), no offset and round
 # delays, not figures measured at a corner.
 set model_parameters {
     +bod_ratio33=0.2069

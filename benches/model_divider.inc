@@ -21,7 +21,7 @@ vmon vmon 0 pwl(0 {nominal + 0.05} {ramp_start} {nominal + 0.05} {ramp_start + 1
 .control
 set num_threads=1
 save v(vmon) v(vtap) v(vrefc)
-* the release runs sit about the release levels, 47/232 and 84/232 of the rail at vref
+* the release runs sit about the release levels, 23.5/116 and 42/116 of the rail at vref
 foreach release 0 1
   foreach range 0 1
     if $range eq 0

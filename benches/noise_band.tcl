@@ -11,7 +11,7 @@
 
 set clock_hz 10e6
 set year_s [expr {365.25 * 86400}]
-set ratios [dict create 33 [expr {48.0 / 232}] 18 [expr {86.0 / 232}]]
+set ratios [dict create 33 [expr {24.0 / 116}] 18 [expr {43.0 / 116}]]
 
 proc phi {x} {
     expr {exp(-0.5 * $x * $x) / sqrt(2 * acos(-1))}

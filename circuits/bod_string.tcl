@@ -16,9 +16,10 @@ set split_node release33
 # nodes that get a cmim to plate, carrying the charge of the string around them
 set points {24 43 62 81}
 
-# replica sections from bottom to top as {units lump}: units of the divider string within 16 of
-# either tap, which set the kick during a decision, and four to a unit elsewhere
-set sections {{8 4} {52 1} {56 4}}
+# replica sections from bottom to top as {units lump}: units of the divider string from node 4 to
+# node 76, which set the kick during a decision, and four to a unit elsewhere. Repeating only 16
+# units above the 1.8 V tap left 0.2 mV of kick residue there, ten times that of the 3.3 V tap.
+set sections {{4 4} {72 1} {40 4}}
 
 set here [file dirname [file normalize [info script]]]
 set out [open [file join $here bod_string.spice] w]
@@ -118,7 +119,7 @@ puts $out ".ends bod_string"
 puts $out ""
 puts $out ".subckt bod_replica top trip33 release33 trip18 release18 bottom plate vss"
 puts $out "* The replica has both ends on vref, so only its impedance at the taps counts and its"
-puts $out "* mismatch moves nothing. Within 16 units of a tap it repeats the divider string, because"
+puts $out "* mismatch moves nothing. From node 4 to node 76 it repeats the divider string, because"
 puts $out "* that part sets the kick during a decision. Further out one unit stands for four, so"
 puts $out "* each tap keeps its Thevenin resistance."
 set places {0}

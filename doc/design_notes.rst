@@ -1492,7 +1492,7 @@ the selected ratio times the rail through a first-order lag, integrated exactly 
 each rising clock edge the comparator decides whether the tap lies below vref plus the core's
 offset, and ``below`` takes that decision after the decision delay. While hyst is high and reset_n
 is low the release tap is in use, and the model scales the tap by the release ratio over the trip
-ratio at once, because the release tap sits one or two units below the trip tap on the same string
+ratio at once, because the release tap sits half a unit or one unit below the trip tap on the same string
 and lags the rail with it. A hyst left open (z) counts as low, as the divider's pull-down makes it,
 and an unknown hyst selects the release tap while reset is asserted. The debounce is
 ``rtl/bod_debounce.sv`` itself. reset_n follows brownout through the shifter delay, and is low

@@ -51,7 +51,7 @@ set mostly_divider [band [expr {sqrt(0.1)}] [expr {sqrt(0.9)}]]
 check band_shared_wider [expr {$mostly_divider > $mostly_comparator}] \
     "$mostly_divider against $mostly_comparator"
 
-# the whole script on records: 5.3053 * 394 uV over 48/232 and over 86/232
+# the whole script on records: 5.3053 * 394 uV over 24/116 and over 43/116
 set output [exec tclsh $script [file join $cases known.txt]]
 regexp -line {^band33_estimate_mv = (\S+)$} $output -> band33
 regexp -line {^band18_estimate_mv = (\S+)$} $output -> band18
