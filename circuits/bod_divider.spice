@@ -8,13 +8,13 @@ xstring vmon trip33 release33 trip18 release18 vss vmon vss bod_string
 xreplica vref replicatrip33 replicarelease33 replicatrip18 replicarelease18 vref vss vss bod_replica
 
 * range bias on vrst
-* Four long diodes put gate_level near half of vrst for tens of nA. The tail and the two
+* Four long diodes put gate_level near half of vrst for a few nA. The tail and the two
 * current thresholds all copy one reference, so the thresholds are fixed ratios of the tail.
 xbias4 vrst vrst bias_upper vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, sets the standing current
 xbias3 bias_upper bias_upper gate_level vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias2 gate_level gate_level bias_lower vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
 xbias1 bias_lower bias_lower vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xbias4
-xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.34 uA with half of vrst on the gate; 24 um long to pay for the rail detector
+xsource sink_gate gate_level vrst vrst sg13_hv_pmos w=0.3u l=72u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, about 0.11 uA with half of vrst on the gate; 72 um long for the power budget
 xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low overdrive, so the tail works down to a 1.6 V rail; 16 um2 for matched fractions
 
 * range comparator on vmon
@@ -23,8 +23,8 @@ xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0
 * than 0.68 of the tail, rail_high once the vmon side takes more than 0.4, and both are low
 * while the tail is starved.
 xtail common sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xsinkdiode
-xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=18u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
-xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=18u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
+xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=54u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
+xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=54u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
 xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, low drop to keep the pair out of triode
 xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
 xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
@@ -40,8 +40,8 @@ xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * Below about 1.3 V of rail the tail is starved and either output can stand part-way up, so
 * rail_low holds both low and the latch keeps its state. The sense device works at the
 * current density of xinputrail carrying the whole tail, so the release tracks the corner.
-xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=96u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.09 uA
-xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=72u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.31 V of rail at tt, 1.12 V at fast, 1.50 V at slow
+xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=288u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.03 uA
+xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=216u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.35 V of rail at tt, 1.17 V at fast, 1.56 V at slow
 xholdpin pin_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
 xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xholdpin
 
@@ -51,24 +51,24 @@ xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=
 * With vrst down, pin_high and rail_high float up from the copies' leakage and the lockout picks
 * one at random, so the pull-downs draw through a copy of the reference, which rises with the
 * sinks that settle those outputs first.
-xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch in series with xenable33, fully on from 1.2 V of pin_high
-xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 2.7 uA against the latch pmos's 1 uA
-xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
+xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch in series with xenable33, narrow to keep pin_high light
+xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 1 uA against the latch pmos's 0.33 uA
+xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xpull33
 xenable18 enable18 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to xenable33
-xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
-xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=90u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
+xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=90u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
 xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the low side against leakage only
 xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchn33
 * vrst rising with the rail down lifts sel33 and holds sel18, so the 3.3 V range, the higher
 * trip, is the state at power-up
-xpowerup33 vrst sel33 cap_cmim w=2.6u l=2.6u $ 10 fF, about the gate load of each side
-xpowerup18 sel18 vss cap_cmim w=2.6u l=2.6u $ equal to xpowerup33
+xpowerup33 vrst sel33 cap_cmim w=4.5u l=4.5u $ 30 fF, about the gate load of each side
+xpowerup18 sel18 vss cap_cmim w=4.5u l=4.5u $ equal to xpowerup33
 
 * release select on vrst
 * hyst and reset_n are both in the vrst domain, so release is high only while hyst is high and
 * reset is asserted. A hyst left open is pulled low, and a hyst at a mid level leaves one of the
 * release switches at least half on, so a tap is always connected.
-xhystpull hyst sink_gate vss vss sg13_hv_nmos w=0.3u l=24u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 10 nA, a copy of the reference
+xhystpull hyst sink_gate vss vss sg13_hv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 15 nA, a copy of the reference
 xhystinvp hyst_n hyst vrst vrst sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one gate pair
 xhystinvn hyst_n hyst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to the pmos
 xnorp1 norp hyst_n vrst vrst sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series, twice as wide
