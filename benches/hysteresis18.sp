@@ -1,5 +1,5 @@
 hysteresis of the 1.8 V range, fast mode
-.param nominal_fall={0.6 * 232 / 86} nominal_release={0.6 * 232 / 84} range18=1
+.param nominal_fall={0.6 * 116 / 43} nominal_release={0.6 * 116 / 42} range18=1
 * After each release with hyst high the tap switch leaves vtap a few mV low, recovering over
 * microseconds (0.20 mV in the 1.8 V range at slow 2.1 us on), so the falling runs hold the
 * start level for 16 cycles after the release before the rail comes down.

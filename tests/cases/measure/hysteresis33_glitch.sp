@@ -1,5 +1,5 @@
 hysteresis search on an ideal monitor that reads below for about 0.5 us after each release with hyst high, which must print no figure
-.param nominal_fall={0.6 * 232 / 48} nominal_release={0.6 * 232 / 47} range18=0
+.param nominal_fall={0.6 * 116 / 24} nominal_release={0.6 * 116 / 23.5} range18=0
 .param search_step=0.9375m narrow_halvings=3 full_halvings=8 start_offset=0.15 wait_cycles=16
 .param fall_level=2.9022 release_level=2.9604 hyst_shift=0 stuck_low=0 release_kick=1
 .include hysteresis_stand_in.inc
