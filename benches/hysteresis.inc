@@ -21,14 +21,15 @@ save v(reset_n)
 setplot const
 
 * timing of a falling run: por_n rises before the first falling clock edge and reset_n is
-* released at the sixteenth. The rail holds start_offset above the level for wait_cycles after
-* that, then four cycles 20 mV above the level, and steps to it 50 ns before a rising edge.
-* reset_n must stay high up to the first of these steps and is read after the third falling edge
-* from the last.
+* released at the sixteenth. The rail then falls from start_offset above the level to 20 mV above
+* it, holds there for wait_cycles and four more, and steps to the level 50 ns before a rising
+* edge. reset_n must stay high until the first fall and is read after the third falling edge from the
+* last. The tap takes about 2 us to settle from the first fall and from the release tap's charge
+* at the release, so the step comes 2 us after both (design notes, "Release select").
 let fall_por = 30n
 let fall_released = 17 * clock_period
-let fall_drop = (17.5 + wait_cycles) * clock_period
-let fall_step = fall_drop + 4 * clock_period
+let fall_drop = 17.5 * clock_period
+let fall_step = fall_drop + (wait_cycles + 4) * clock_period
 let fall_stop = fall_step + 3.2 * clock_period
 
 * timing of a rising run: the rail steps up by 20 mV 50 ns before the first rising edge, por_n

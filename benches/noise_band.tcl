@@ -4,8 +4,8 @@
 #   tclsh benches/noise_band.tcl build/records/noise.txt
 #
 # Every decision adds the comparator's noise, taken as independent from one decision to the next,
-# to the divider's, which the tap's time constant of about one fast period holds nearly frozen and
-# which is taken as the same for both decisions. Reset is asserted after two decisions below in a
+# to the divider's, which the tap's time constant of about one fast period holds nearly frozen, and
+# to the comparator's flicker noise from 1 kHz; these two are taken as the same for both decisions. Reset is asserted after two decisions below in a
 # row, so a rail at distance d above the trip (d at the comparator input) asserts at a rate of
 #   f * integral of phi(x) * Q((d - sigma_divider * x) / sigma_comparator)^2 dx.
 
@@ -92,12 +92,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/noise_band.tcl NOISE_RECORD"
         exit 2
     }
-    set figures [read_figures [lindex $argv 0] {integrated_uv slow_uv tap33_uv tap18_uv}]
+    set figures [read_figures [lindex $argv 0] {integrated_uv stiff_integrated_uv slow_uv tap33_uv tap18_uv}]
     foreach range {33 18} {
         set ratio [dict get $ratios $range]
-        set divider [dict get $figures tap${range}_uv]
+        set divider [expr {hypot([dict get $figures tap${range}_uv], [dict get $figures slow_uv])}]
         foreach {name comparator} [list estimate [dict get $figures integrated_uv] \
-                bound [dict get $figures slow_uv]] {
+                bound [dict get $figures stiff_integrated_uv]] {
             set distance [band $comparator $divider]
             set sigma [expr {hypot($comparator, $divider)}]
             puts "rail_sigma${range}_${name}_mv = [format %.3f [expr {$sigma / $ratio / 1000}]]"
