@@ -22,47 +22,51 @@ xsinkdiode sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0
 * against its own fraction of the tail. pin_high rises once the range18 side takes more
 * than 0.68 of the tail, rail_high once the vmon side takes more than 0.4, and both are low
 * while the tail is starved.
-xtail common sink_gate vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xsinkdiode
-xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=54u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
-xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=54u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
-xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, low drop to keep the pair out of triode
-xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
-xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
-xcopyrail rail_high load_rail vmon vmon sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to xloadpin
-xthresholdpin pin_high sink_gate vss vss sg13_hv_nmos w=1.36u l=8u ng=1 as=0.462p ad=0.462p ps=3.4u pd=3.4u $ 0.68 of the tail
-xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.4 of the tail; with 0.68 it sums to 1.08
+xtail common sink_gate vss vss sg13_hv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times xsinkdiode, about 0.17 uA
+xinputpin load_pin range18 common vss sg13_hv_nmos w=2.4u l=18u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 times xinputrail, takes 0.89 of the tail with range18 at vmon
+xinputrail load_rail vmon common vss sg13_hv_nmos w=0.3u l=18u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the pair works in strong inversion and range18 must come near vmon
+xloadpin load_pin load_pin vmon vmon sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, low drop to keep the pair out of triode; narrow, so load_pin moves fast
+xloadrail load_rail load_rail vmon vmon sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xcopypin pin_high load_pin vmon vmon sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xcopyrail rail_high load_rail vmon vmon sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xloadpin
+xthresholdpin pin_high sink_gate vss vss sg13_hv_nmos w=2.04u l=8u ng=1 as=0.694p ad=0.694p ps=4.76u pd=4.76u $ 0.68 of the tail
+xthresholdrail rail_high sink_gate vss vss sg13_hv_nmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.4 of the tail; with 0.68 it sums to 1.08
 * The copies gain a few percent from their larger drain voltage, which at a 3.6 V rail ate the
 * 8% between the fractions, so each output also holds the other low.
 xlockpin rail_high pin_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
 xlockrail pin_high rail_high vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlockpin
 
 * rail detector
-* Below about 1.3 V of rail the tail is starved and either output can stand part-way up, so
+* Below about 1.15 V of rail the tail is starved and either output can stand part-way up, so
 * rail_low holds both low and the latch keeps its state. The sense device works at the
 * current density of xinputrail carrying the whole tail, so the release tracks the corner.
 xrailup rail_low gate_level vrst vrst sg13_hv_pmos w=0.3u l=288u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of xsource, about 0.03 uA
-xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=216u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.35 V of rail at tt, 1.17 V at fast, 1.56 V at slow
+xrailsense rail_low vmon vss vss sg13_hv_nmos w=0.3u l=108u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes xrailup's current from 1.15 V of rail at tt, 0.97 V at fast, 1.34 V at slow
 xholdpin pin_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks many times the copy current once on
 xholdrail rail_high rail_low vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xholdpin
 
 * range latch on vrst
-* Only pin_high and rail_high pull it, and rail_low holds both low below about 1.3 V of rail, so
+* Only pin_high and rail_high pull it, and rail_low holds both low below about 1.15 V of rail, so
 * the latch keeps the selection and the chosen tap switch stays fully on while the rail collapses.
 * With vrst down, pin_high and rail_high float up from the copies' leakage and the lockout picks
 * one at random, so the pull-downs draw through a copy of the reference, which rises with the
 * sinks that settle those outputs first.
-xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch in series with xenable33, narrow to keep pin_high light
-xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 1 uA against the latch pmos's 0.33 uA
-xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xpull33
+xpull33 sel33 pin_high enable33 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch in series with xenable33, fully on from 1.2 V of pin_high
+xenable33 enable33 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 times xsinkdiode, about 1 uA against the latch pull-up's 0.33 uA
+xpull18 sel18 rail_high enable18 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xpull33
 xenable18 enable18 sink_gate vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to xenable33
-xlatchp33 sel33 sel18 vrst vrst sg13_hv_pmos w=0.3u l=90u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
-xlatchp18 sel18 sel33 vrst vrst sg13_hv_pmos w=0.3u l=90u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
+* A weak latch pmos would have to be long, and its gate would slow the latch nodes, so each
+* pull-up is a short pmos below a long one that is always on.
+xlimit33 supply33 vss vrst vrst sg13_hv_pmos w=0.3u l=87u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and weak, so the limited pull-downs win
+xlimit18 supply18 vss vrst vrst sg13_hv_pmos w=0.3u l=87u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlimit33
+xlatchp33 sel33 sel18 supply33 vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short, little gate on the latch nodes
+xlatchp18 sel18 sel33 supply18 vrst sg13_hv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchp33
 xlatchn33 sel33 sel18 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the low side against leakage only
 xlatchn18 sel18 sel33 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xlatchn33
 * vrst rising with the rail down lifts sel33 and holds sel18, so the 3.3 V range, the higher
 * trip, is the state at power-up
-xpowerup33 vrst sel33 cap_cmim w=4.5u l=4.5u $ 30 fF, about the gate load of each side
-xpowerup18 sel18 vss cap_cmim w=4.5u l=4.5u $ equal to xpowerup33
+xpowerup33 vrst sel33 cap_cmim w=2.6u l=2.6u $ 10 fF, several times the gate load of each side
+xpowerup18 sel18 vss cap_cmim w=2.6u l=2.6u $ equal to xpowerup33
 
 * release select on vrst
 * hyst and reset_n are both in the vrst domain, so release is high only while hyst is high and
@@ -137,6 +141,8 @@ xwirerailhigh rail_high vss cparasitic c=1f
 xwiresinkgate sink_gate vss cparasitic c=2f
 xwireenable33 enable33 vss cparasitic c=1f
 xwireenable18 enable18 vss cparasitic c=1f
+xwiresupply33 supply33 vss cparasitic c=1f
+xwiresupply18 supply18 vss cparasitic c=1f
 xwiregatelevel gate_level vss cparasitic c=1f
 xwirebiasupper bias_upper vss cparasitic c=1f
 xwirebiaslower bias_lower vss cparasitic c=1f

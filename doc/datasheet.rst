@@ -7,13 +7,16 @@ A string of rhigh resistors divides the rail, and a reduced-activity dynamic com
 core supply compares the selected tap with a 0.6 V reference once per clock. An SR latch holds each
 decision, a synchronous block debounces the decisions, and a level shifter drives ``reset_n`` in the
 reset domain. Reset is asserted after two consecutive decisions below the trip and released after
-sixteen consecutive decisions above it. No trim is fitted.
+sixteen consecutive decisions above it, or above a release level 62 mV (3.3 V range) or 38 mV
+(1.8 V range) higher while ``hyst`` is high. No trim is fitted.
 
 .. code-block:: text
 
     vmon ──┬── bod_divider ────────────────────────────────────────┐
-           │   rhigh string, taps 24/116 and 43/116                │ vtap
+           │   rhigh string, trip taps 24/116 and 43/116,          │ vtap
+           │   release taps 23.5/116 and 42/116                    │
     range18 ── range comparator (vmon) ── range latch (vrst) ── hv tap switches
+    hyst ───── release select (vrst), with reset_n ─────────────────┤
     vref ───── replica string (both ends on vref) ─────────────────┤ vrefc
                                                                    ▼
     clk ─────────────────────────────────────────► bod_comparator ─► bod_srlatch ─ below ─┐
@@ -42,6 +45,11 @@ Ports
      - 0 or vmon
      - at vmon (within 0.11 V) selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
        range; static
+   * - hyst
+     - input
+     - 0 or vrst
+     - high adds release hysteresis, low or open releases at the falling trip; static, pulled low
+       by about 15 nA
    * - vref
      - input
      - 0.6 V ± 9 mV
