@@ -71,7 +71,7 @@ test: pending measure-tests model-tests flow-tests plots-tests noise-tests rules
 BLOCK_CONFIG := benches/blocks.toml
 BLOCK_BENCHES := shifter_levels shifter_detector shifter_power_sequence divider_static divider_step \
     divider_collapse divider_kickback comparator_decision comparator_deadzone comparator_evaluation \
-    range_sweep rail_sag range_ramp vrst_detector vref_detector
+    range_sweep rail_sag range_ramp vrst_detector vref_detector release_select
 CROSSING_BENCHES := shifter_levels divider_step comparator_decision range_sweep rail_sag vrst_detector \
     vref_detector
 CROSSING_CORNERS := cold_high,hot_low,slow_mos_fast_passives,fast_mos_slow_passives

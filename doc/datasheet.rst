@@ -470,11 +470,43 @@ Noise
 
 ngspice has no periodic noise analysis, so the comparator's noise is an estimate from ``.noise`` at
 its evaluation operating points (``make noise``, tt, schematic comparator). It is 394 uV rms at the
-comparator's input, and the divider adds 160 uV in the 3.3 V range and 146 uV in the 1.8 V range.
-Referred to the rail this is 2.06 mV rms in the 3.3 V range and 1.13 mV rms in the 1.8 V range,
-which widens the 3 sigma trip spread from mismatch by about 3% (24 to 24.8 mV and 13 to 13.4 mV).
-The trip figures above are from transient simulations, in which ngspice's devices are silent, so
-they do not contain this noise.
+comparator's input, with 22 uV of flicker noise from 1 kHz, and the divider adds 172 uV in the
+3.3 V range and 167 uV in the 1.8 V range. Referred to the rail this is 2.08 mV rms in the 3.3 V
+range and 1.16 mV rms in the 1.8 V range. The trip figures above are from transient simulations, in
+which ngspice's devices are silent, so they do not contain this noise.
+
+A rail that rests just above the falling trip can be asserted by noise. Reset needs two decisions
+below in a row, so the estimated rate of false assertions in fast mode is the clock frequency times
+the probability that two consecutive decisions read below, with the comparator's noise independent
+from one decision to the next and the divider's and the flicker noise shared by both
+(``benches/noise_band.tcl`` on the record of ``make noise``). It falls below one a year once the
+rail is at least the noise band above the instance's own falling trip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Rail noise (mV rms)
+     - Noise band (mV)
+     - Band with the comparator's bound (mV)
+     - Source
+   * - 3.3 V
+     - 2.08
+     - 11.9
+     - 15.6
+     - estimate (``make noise``, tt)
+   * - 1.8 V
+     - 1.16
+     - 6.6
+     - 8.7
+     - estimate (``make noise``, tt)
+
+The bound takes the comparator's noise with stiff inputs (556 uV) in place of the estimate. In slow
+mode the rate is at least ten times lower at the same distance. With hyst low, a false assertion holds reset
+for sixteen decisions and then releases. With hyst high, reset is then held until the rail rises
+above the release level, 62 mV (3.3 V range) or 38 mV (1.8 V range) above the falling trip, so a rail
+that rests between the noise band and the release level stays in reset after a false assertion
+until it rises.
 
 Area and layout
 ---------------
@@ -509,6 +541,21 @@ With range18 held at 1.2 V while the rail ramps from 0 V to 3.3 V over 100 us, t
 held only between rails of 1.21 to 1.39 V and 1.47 to 1.52 V, below its own 1.62 V trip, at slow
 never, and every ramp ends in the 3.3 V range (range_ramp bench, three corners and four crossings).
 Reset is asserted in either range at those rails.
+
+hyst is a static pin in the vrst domain. Tie it to vrst for release hysteresis or to vss (or leave
+it open, which a pull-down of about 15 nA makes low) for a release at the falling trip. While hyst
+is high and reset is asserted, the comparator reads a release tap half a unit (3.3 V range) or one
+unit (1.8 V range) below the trip tap of 116, so reset is released only sixteen decisions after the
+rail has risen above the release level. The falling trip does not move. A rail that rests within a
+few mV of the trip then causes at most one assertion, which stays until the rail rises by the
+hysteresis, in place of an assertion and release each time noise or ripple crosses the trip. A
+hyst at a mid level still connects one of the two taps.
+
+When reset is released with hyst high, the comparator's input moves from the release tap back to
+the trip tap and takes about 2 us to settle on the 2.1 Mohm string. A rail that falls below the trip
+within that time is asserted up to about 10 mV early, which errs toward reset. After a rail fall of
+more than about 100 mV the tap also takes 1 to 2 us to settle, and the trip read in that time lies
+a few mV below the settled trip (design notes, "Release select" and "Hysteresis benches").
 
 reset_n is valid only while clk runs. The decisions are clocked and the debounce counts decisions,
 so with the clock stopped the monitor holds its last decision and cannot assert reset, whatever the

@@ -6,8 +6,9 @@ who worked concrete cases through it by hand. A second reading of the plan later
 (S1 to S3), a review of the first landing added five (L1 to L5), and the later landings added
 L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. A review of the signed-off
 monitor, which read the netlists, ran the circuits outside their benches and read the documents,
-added F1 to F12. Every fix below is in the design. R7, F4, F9 and F10 need none in the circuit, and
-the table gives the reason. No requirement was eased for any of them.
+added F1 to F12, and the change that added the slow mode's power bar and release hysteresis added
+H1 to H7. Every fix below is in the design. R7, F4, F9, F10, H4 and H5 need none in the circuit
+yet, and the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -373,3 +374,58 @@ the table gives the reason. No requirement was eased for any of them.
        gate at vrst.
      - range_sweep with 30 samples at tt, outside CI (design notes, "Range pin at a mid level");
        range rows at every corner
+   * - H1
+     - The 0.8 Mohm string takes about 13 uW of the 17.8 uW drawn in slow mode, for one decision a
+       microsecond, so the slow mode cannot reach 8 uW, and one of its 116 units moves the 3.3 V
+       trip by 126 mV, too coarse for a release step.
+     - serious
+     - The string is 116 units of 18 kohm (2.1 Mohm, 1.6 uA at 3.3 V) in the same area, with unit
+       24 made of two parallel pairs in series for a release tap half a unit below the 3.3 V trip
+       tap. The range stage runs on a third of its reference current.
+     - power_slow_mode (at most 8 uW at tt); divider_ratio_33, divider_ratio_18
+   * - H2
+     - At 2.6 times the tap resistance, the load compensation sized for 195 fF made the tap lead a
+       1 V/us ramp by 15 ns, and the replica repeated too little of the string, which left 0.22 mV
+       of kick residue on the 1.8 V tap and moved its nominal fast-mode trip by about 3 mV.
+     - medium
+     - The load compensation is about half (25 fF and 40 fF), sized for no lag at tt, and the
+       replica repeats the string unit for unit from node 4 to node 76.
+     - trip rows in both modes at every corner; divider (tap lag); divider_kickback block bench
+   * - H3
+     - A release select that fails leaves the monitor without hysteresis, or reading the release tap
+       whatever reset does, which moves the falling trip by the hysteresis.
+     - serious
+     - release is hyst high and reset_n low, made in the vrst domain, and the tap and the replica
+       move through the same two series switches.
+     - hysteresis_33, hysteresis_18, hysteresis_fall_shift_33, hysteresis_fall_shift_18 (every
+       corner); logic_bench (the model's testbench with hyst high and low)
+   * - H4
+     - When reset is released with hyst high, the comparator's gate charge moves from the release
+       tap to the trip tap and the tap takes about 2 us to settle, so a rail falling within that
+       time trips up to about 10 mV early.
+     - minor
+     - None. The early trip errs toward reset. The hysteresis rows judge the trip 2 us after the
+       release, and the datasheet states the window.
+     - hysteresis benches (the first cut stepped 200 ns after the release and read the early trip)
+   * - H5
+     - After a rail fall of 130 mV the tap settles over about 2 us, and a trip read 0.8 us later lay
+       9.4 mV below the settled trip at tt, on the late side.
+     - medium
+     - None yet. The trip rows step 20 mV, and the response and collapse rows, which fall 100 mV
+       and more, are met at every corner. The load compensation for a clocked comparator is open.
+     - response, collapse (every corner); the item stands in signoff/pending
+   * - H6
+     - A hyst pin left open or at a mid level could leave both release switches of a range off, and
+       the comparator would read a floating tap.
+     - serious
+     - The two switches take complementary gates from one hv inverter, so one is at least half on
+       at any hyst level, and a copy of the range reference pulls an open hyst low.
+     - release_select block bench (hyst swept with reset asserted, three corners and four
+       crossings, outside CI)
+   * - H7
+     - A rail resting a few mV above the trip is asserted again and again by noise, each time for
+       sixteen decisions.
+     - medium
+     - hyst high holds reset after one assertion until the rail has risen by the hysteresis. The
+       datasheet gives the noise band above the trip, from the noise estimate.
+     - ``make noise`` and ``benches/noise_band.tcl`` (estimate, outside CI); tests/test_noise_band.tcl

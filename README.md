@@ -16,8 +16,10 @@ during evaluation, and a latchless output stage drives the SR latch.
 
 ```
  vmon ──┬── bod_divider ────────────────────────────────────────┐
-        │   rhigh string, taps 24/116 and 43/116                │ vtap
+        │   rhigh string, trip taps 24/116 and 43/116,          │ vtap
+        │   release taps 23.5/116 and 42/116                    │
  range18 ── range comparator (vmon) ── range latch (vrst) ── hv tap switches
+ hyst ───── release select (vrst), with reset_n ─────────────────┤
  vref ───── replica string (both ends on vref) ─────────────────┤ vrefc
                                                                 ▼
  clk ─────────────────────────────────────────► bod_comparator ─► bod_srlatch ─ below ─┐
@@ -34,6 +36,7 @@ during evaluation, and a latchless output stage drives the SR latch.
 |---|---|---|---|
 | vmon | input | 0 to 3.6 V | monitored I/O rail, which also feeds the divider |
 | range18 | input | 0 or vmon | at vmon (within 0.11 V) selects the 1.8 V range (trip 1.62 V); 0 V, or any level more than 0.5 V below vmon, the 3.3 V range (trip 2.90 V); static |
+| hyst | input | 0 or vrst | high adds release hysteresis; low or open releases at the falling trip; static, pulled low by about 15 nA |
 | vref | input | 0.6 V ± 9 mV | reference from the chip; reset is held while it is absent or far low |
 | clk | input | vdd | 10 MHz in fast mode, 1 MHz in slow mode, 50% duty |
 | por_n | input | vdd | core power-on reset of the debounce block, active low; must stay low until vref has settled |
@@ -42,12 +45,25 @@ during evaluation, and a latchless output stage drives the SR latch.
 | vrst | supply | 3.0 to 3.6 V | always-on reset domain |
 
 Reset is asserted after two consecutive clocked decisions below the trip and released after sixteen
-consecutive decisions above it. It is also asserted while vdd is below about 0.9 V with vrst present,
+consecutive decisions above it, or above the release level while hyst is high. It is also asserted while vdd is below about 0.9 V with vrst present,
 and while vref is absent or far low (below 0.29 to 0.55 V over the corners), and it is held at
 power-up until por_n has risen, vrst can drive the tap switches (its detector trips at 1.15 to
 2.28 V), and sixteen decisions above the trip have been seen. reset_n is no power-on reset of the
 reset domain, which needs its own below that level. reset_n is valid only while clk runs. With the
 clock stopped the monitor holds its last decision and cannot assert reset.
+
+## Modes
+
+| Mode | Set by | Behaviour |
+|---|---|---|
+| 3.3 V range | range18 at vss | falling trip 2.900 V (24/116 of the rail at vref) |
+| 1.8 V range | range18 at vmon | falling trip 1.619 V (43/116) |
+| fast mode | clk at 10 MHz | reset within 400 ns of a rail step through the trip |
+| slow mode | clk at 1 MHz | reset 1.5 to 2.5 us after the crossing, at most 8 uW at tt |
+| no hysteresis | hyst at vss or open | released sixteen decisions above the falling trip |
+| release hysteresis | hyst at vrst | released sixteen decisions above a release level MODEHYST above the falling trip, which does not move |
+
+The figures of each mode are in the results below and in the datasheet (`doc/datasheet.rst`).
 
 ## Results
 
