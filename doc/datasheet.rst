@@ -43,7 +43,7 @@ Ports
    * - range18
      - input
      - 0 or vmon
-     - at vmon (within 0.11 V) selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
+     - at vmon (within 0.03 V) selects the 1.8 V range, at 0 V (or any level more than 0.5 V below vmon) the 3.3 V
        range; static
    * - hyst
      - input
@@ -517,10 +517,11 @@ Area and layout
    common-centroid (``make layout-plot``).
 
 bod_core covers 13689 um² (118.5 um by 115.6 um) and passes DRC and LVS in the core configuration of the
-CI run of commit b7d9cf0. The divider, both detectors and the debounce logic are not drawn. Before
-the range stage, the divider's devices took about 10100 um² (8625 um² of rhigh in the string and its replica, 1057 um² of
-cmim), as summed from its netlist, before spacing. The range stage adds about 480 um² of gate
-and 13.5 um² of cmim. The stock OpenROAD flow placed the debounce
+CI run of commit b7d9cf0. The divider, both detectors and the debounce logic are not drawn. Summed from the divider's netlist
+before spacing, with each rhigh unit's contact heads, the divider's devices take about 10000 um²:
+4155 um² of rhigh in the string and 4307 um² in its replica, 940 um² of cmim and 606 um² of gate
+area (9061, 1070 and 481 um² by the same sum for the 0.8 Mohm string before the slow mode's power
+bar). The stock OpenROAD flow placed the debounce
 logic's 29 cells in a 120 um by 120 um core, which the flow's power grid needs rather than the cells.
 
 Application notes
@@ -528,13 +529,13 @@ Application notes
 
 range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, and never
 change it while the monitor runs. A comparator on vmon compares range18 with the rail itself, and the
-1.8 V range is taken only once range18 is within 0.11 to 0.26 V of the rail, so range18 driven from
-the rail must drop less than 0.11 V. It is left again once range18 falls 0.26 to 0.32 V below the
+1.8 V range is taken only once range18 is within 0.03 to 0.20 V of the rail (least at a 3.6 V rail
+and cold), so range18 driven from the rail must drop less than 0.03 V. It is left again once range18 falls 0.23 to 0.26 V below the
 rail. Any lower level, a floating pin pulled to a mid level included, selects the 3.3 V range, the
-higher trip, which errs toward reset. range18 draws no DC current, and the stage adds at most 1.03 uA
+higher trip, which errs toward reset. range18 draws no DC current, and the stage adds at most 0.55 uA
 to the rail at any pin level. A latch on vrst holds the selection and drives the tap switches, so
-the selected switch stays fully on while the rail collapses. Below a rail of about 1.3 V (1.1 to
-1.5 V over the corners) the comparator's outputs are held low and the latch keeps its state. The
+the selected switch stays fully on while the rail collapses. Below a rail of about 1.15 V (0.97 to
+1.34 V over the corners) the comparator's outputs are held low and the latch keeps its state. The
 latch starts in the 3.3 V range when vrst rises.
 
 With range18 held at 1.2 V while the rail ramps from 0 V to 3.3 V over 100 us, the 1.8 V range is

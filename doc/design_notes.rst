@@ -2802,3 +2802,259 @@ reset time of 248.95 to 255.95 ns over the four response cases, as before the ch
 sim signoff/lawful_rail.toml ripple33 --corner slow,fast -j 2 --samples 0 --out build/runs/rip_sf``
 gave no false reset at either corner (rail at 2.9158 V and 2.9205 V). The 1.8 V range ripple bench
 and the sampled trip rows were not run on this change.
+
+Slow mode and release hysteresis
+--------------------------------
+
+In slow mode at tt the monitor drew 17.82 uW (CI run of commit 9cc5974), of which the 0.8 Mohm
+string took about 13 uW from the rail for one decision a microsecond, and one unit of its 116 moved
+the 3.3 V trip by about 126 mV, too coarse for a release step. One change of bod_divider serves
+both. The string is now about 2.1 Mohm, the range stage runs on a third of its reference current,
+and a release tap below each trip tap is switched in while ``hyst`` is high and reset is asserted.
+
+String
+~~~~~~
+
+The string keeps 116 units of equal size and the taps of 24 and 43 units, so the ratios and the
+trips stay where they were. Each unit is 1.6 um by 20.6 um of rhigh (about 18 kohm, 34 um²), so
+the string draws 1.6 uA at 3.3 V and takes about 5.2 uW, and its 4100 um² keep the ratio sigma of
+the 36 um² units before it (0.16%), since that sigma depends only on the string's area. The 3.3 V
+release step needs a node half a unit below the trip tap. Unit 24 is therefore two parallel pairs
+of units in series, with ``release33`` between the pairs, so every device is still the same unit.
+The 1.8 V release tap is node 42, one unit below the trip tap. The release levels lie 2.9 x 24/23.5
+and 1.6186 x 43/42 of the rail, 61.7 mV and 38.5 mV above the trips.
+
+A partition of 232 half units with taps at 48, 47, 86 and 84 gives the same levels. With it the
+nominal trip33 deck at tt took 40.6 s, against 30.2 s for the split unit and 26.1 s for the string
+before, the three run side by side, because the kit's rhigh is an OSDI model with its own internal
+and thermal nodes and most devices of the trip deck are string and replica units. The trip rows run
+that deck 180 times, so the split unit was taken.
+
+The tap's Thevenin resistance is 347 kohm in the 3.3 V range and 484 kohm in the 1.8 V range, 2.6
+times that before (``make noise``, tt). The tap's settling after a rail step and the kick residue
+of one decision slow in proportion. Two changes keep them inside a fast period:
+
+- **Load compensation.** With the capacitors from vmon to each tap sized as before, for 195 fF of
+  gate, switch and wire times 24/92 or 43/73, the tap led the rail by 14.7 and 12.5 ns on the
+  divider bench's 1 V/us ramp at tt. They are now 25 fF and 40 fF, about half, which gave a lag
+  of 0.9 and 0.7 ns at tt, -5.3 and -2.7 ns at slow and 7.6 and 4.5 ns at fast (``signoff sim
+  signoff/lawful_rail.toml divider --corner tt,slow,fast``). The first sizes had also led by
+  about 10 ns at tt before the change (design notes, "The tap leads the rail").
+- **Replica.** The replica repeated the string unit for unit only within 16 units of either tap.
+  With the slower taps the divider_kickback bench left 0.22 mV of residue before the 21st decision
+  in the 1.8 V range (0.10 mV before the change), and the nominal fast-mode trip18 fell 2.5 to 3.1
+  mV below its value before the change at tt and fast. Repeating nodes 4 to 76 unit for unit took
+  the residue to -0.009 mV at tt (0.0002 and 0.005 mV at slow and fast) for 15 more replica units.
+
+Trips of the nominal instance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nominal trip (no mismatch) of the string before the change and of the present one, each from
+``signoff sim signoff/lawful_rail.toml trip33 trip18 --samples 0`` at each corner on the extracted
+core, differ by at most 1.9 mV in fast mode and 1.4 mV in slow mode. The fast-mode search step is
+0.94 mV in the 3.3 V range and 0.63 mV in the 1.8 V range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip error, nominal instance (mV)
+     - tt, before
+     - tt, now
+     - slow, before
+     - slow, now
+     - fast, before
+     - fast, now
+   * - 3.3 V range, fast mode
+     - -2.34
+     - -3.28
+     - -4.22
+     - -4.22
+     - 0.47
+     - -1.41
+   * - 3.3 V range, slow mode
+     - -2.63
+     - -3.75
+     - -3.56
+     - -4.88
+     - 0.38
+     - -0.19
+   * - 1.8 V range, fast mode
+     - -2.81
+     - -2.81
+     - -4.06
+     - -2.81
+     - -1.56
+     - -2.19
+   * - 1.8 V range, slow mode
+     - -2.53
+     - -3.47
+     - -2.84
+     - -4.03
+     - -1.09
+     - -1.34
+
+"Before" is commit 055b319 and "now" commit ea46118, each run in its own checkout.
+
+In slow mode every trip is 0.2 to 1.4 mV lower than before. The divider bench's ratios (0.20687 and
+0.37065 at tt, against 0.20689 and 0.37067 before) account for 0.3 mV of the opposite sign, and the
+reference error (vrefc less vref, -0.040 mV against -0.014 mV before, from the replica's larger
+rshunt leakage path) for about 0.1 mV of this sign. The rest was not traced. The sampled means of
+the CI run are compared in "CI run of the change".
+
+Range stage current
+~~~~~~~~~~~~~~~~~~~
+
+The range stage drew about 0.73 uA from the rail and 0.43 uA from vrst at tt, 2.4 uW and 1.4 uW,
+for a static pin. Its reference (xsource) is now 72 um long and carries about 0.11 uA, a third of
+before. The tail is 1.5 times the reference, about 0.17 uA, with the two current thresholds widened
+with it so they stay 0.68 and 0.4 of the tail, and the rail detector's pull-up is 288 um long, a
+quarter of the reference, against a sense device of 108 um, so the detector now holds the outputs
+below about 1.15 V of rail at tt (0.97 V at fast, 1.34 V at slow). The latch's pull-downs still copy
+eight times the reference, about 1 uA, so each latch pull-up is a short pmos below a long one that
+is always on and passes 0.33 uA. A weak latch pmos would have to be long, and its gate would load
+the latch nodes. The mirror devices are half as wide, so load_pin follows range18 as fast as before
+on the smaller current.
+
+A plain cut of the tail to a third (input pair three times longer, latch pmos 90 um long, power-up
+capacitors tripled) gave 7.17 uW at tt, but function missed one check at tt: after range18 steps to
+the rail the range must change within about 0.85 us, and it took 2.3 us, 1.2 us of it in the range
+comparator. The long latch pmos's gate also slowed its own flip about nine times. With the tail at
+half and the limited pull-ups, function passed at every corner.
+
+The least take margin, at the 3.6 V rail, is now 0.034 V at cold_high and 0.035 V at
+slow_mos_fast_passives, against 0.113 V before, so range18 driven from the rail through more than
+about 30 mV of drop may not take the 1.8 V range at cold. At ss, -40 C and a vrst of 3.0 V the
+reference takes 15 to 20 us to settle at power-up, against about 5 us before. In a deck of its own
+with a 1 us maximum step the latch turned to the 1.8 V range at power-up on two rails, and with
+0.5 us or finer steps it held. The benches, at 100 to 200 ns steps, all passed.
+
+With the range stage as it is now, on the 232-unit string of the same resistance (the range stage
+does not see the partition), ``signoff sim`` gave at tt, slow and fast every row of collapse,
+function, powerup, powerup_ramp, powerup_vrst, powerup_vrst_live, vrst_release, range_sweep,
+range_ramp and rail_sag met, and the block benches range_sweep and rail_sag met at the four
+crossings. The range stage took 0.39 uA from the rail at tt (0.55 uA at slow, 0.30 uA at fast, 0.23
+to 0.46 uA at the crossings), and the 1.8 V range was taken 0.12 to 0.20 V and left 0.23 to 0.26 V
+below the rail over the corners and crossings.
+
+The power bench at tt gave 7.29 uW (vdd 0.78, rail 5.60, vrst 0.91 uW) with the first cut of this
+range stage, which cut the tail to a third as well. The final figure is in "CI run of the change".
+
+Release select
+~~~~~~~~~~~~~~
+
+``hyst`` is a static pin in the vrst domain. The tap switches' gates and ``reset_n`` are both in that
+domain, so ``release`` (hyst high and reset_n low) is made there by an hv inverter and NOR and
+needs no level shifter, and the choice holds while vdd is absent. The tap in use moves through two
+series switches, one that picks the trip or release node of a range and the range switch after it,
+and the replica moves through the same switches, so their charge is common mode. A long copy of the
+range reference pulls an open ``hyst`` low with about 15 nA. A ``hyst`` at a mid level leaves one
+of the two complementary gates at least half on, so a tap stays connected. The block bench
+``release_select`` sweeps hyst from 0 V to vrst and back with reset asserted and takes the higher of
+the two gates over the tap, worse of the two ranges. It read 0.818 V at tt, 0.944 V at slow,
+0.698 V at fast and 0.666 to 0.958 V at the four crossings, against 0.5 V for a conducting switch
+(``signoff sim benches/blocks.toml release_select``). Known-answer cases on an ideal divider cover
+gates that cross, gates with a gap and with an overlap, the worse range in both orders and a
+stopped transient.
+
+When reset is released the comparator's input moves from the release node to the trip node, and
+the charge that its gate held at the lower level is shared with the string, whose slower modes take
+about 2 us to restore it. The replica sees no step, because all its nodes sit at vref. With the rail
+held at 3.06 V, vtap less vrefc before each rising edge fell short of its value with hyst low by
+7.7 mV 48 ns after the release, 2.7 mV after 348 ns and 0.5 mV after 1.05 us at tt (8.1, 4.0 and
+1.2 mV at slow), and in the 1.8 V range by 6.0, 0.9 and 0.2 mV 46 ns, 1.05 us and 2.15 us after it
+at slow (the first cut of the hysteresis bench, on the 232-unit string of the same resistance).
+A rail that falls within about 2 us of a release therefore trips early, by up to about 10 mV at the
+rail, which errs toward reset. The hysteresis rows read the falling trip 2.1 us after the release.
+
+Hysteresis benches
+~~~~~~~~~~~~~~~~~~
+
+``benches/hysteresis33.sp`` and ``hysteresis18.sp`` run the whole monitor with the debounce block's
+inner cells as XSPICE gates, nominal instance, fast mode, and find on ``reset_n`` the falling trip
+with hyst low, the falling trip with hyst high and the release level with hyst high. The falling
+runs start released, hold 16 cycles at a start level and four cycles 20 mV above the level, then
+step down, so that the step comes 2.1 us after the release with either hyst level. The release runs
+start with por_n low and reset asserted, step the rail up 20 mV to the level, and count the sixteen
+decisions from the fourth edge. The searches use the trip search's grids (0.9375 mV and 0.625 mV),
+with a narrow bracket first, and the hyst-high falling search first tries the hyst-low trip's last
+step. A transient that stops, a release followed by a reassertion, or a run in which reset is never
+released prints no figure. Known-answer cases on an ideal monitor whose tap follows its own reset
+state cover both ranges, a trip and a release off the drawn levels and one step off, swapped levels,
+a monitor that never releases, a stopped transient and a false assertion after the release.
+
+The rows hold the hysteresis within a fifth of the drawn step. The step scales with the
+comparator's offset over vref (under 2% at 3 sigma), each level carries one search step, and each
+level's 20 mV search step leaves a settling residue of about a search step in fast mode, of
+opposite sign on the falling and the rising search. A release tap one unit off, or no release tap,
+is outside that band. The first cut of the bench held the hysteresis to a tenth either side, which
+did not count the settling, and its run at slow on the 232-unit string with the first load
+compensation read 34.16 mV in the 1.8 V range.
+
+The benches at tt, slow and fast (``signoff sim signoff/lawful_rail.toml hysteresis33
+hysteresis18``, commit d73e1de) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - falling trip, hyst low and high, 3.3 V range (V)
+     - 2.8939, 2.8939
+     - 2.8939, 2.8939
+     - 2.8967, 2.8967
+   * - release level, 3.3 V range (V)
+     - 2.9603
+     - 2.9594
+     - 2.9622
+   * - hysteresis, 3.3 V range (mV)
+     - 66.4
+     - 65.5
+     - 65.5
+   * - falling trip, hyst low and high, 1.8 V range (V)
+     - 1.6152, 1.6152
+     - 1.6152, 1.6152
+     - 1.6158, 1.6158
+   * - release level, 1.8 V range (V)
+     - 1.6556
+     - 1.6550
+     - 1.6568
+   * - hysteresis, 1.8 V range (mV)
+     - 40.4
+     - 39.8
+     - 41.0
+
+The falling trip with hyst high equals that with hyst low at every corner. Both lie up to 2.8 mV
+(three search steps) below the trip bench's nominal fast-mode trip, because the rail reaches 20 mV
+above the level from 150 mV above it 2 us before the step, and the tap has not quite settled from
+that fall (see below). The hysteresis is 4 mV (3.3 V range) and 2 mV (1.8 V range) above the drawn
+step, since each search's 20 mV step leaves a residue of its own sign.
+
+With the rail held 150 mV above the level until 0.4 us before its final 20 mV step, as in the
+bench's first cut, the falling trip with hyst low read 2.8873 V at tt on the present string, 9.4 mV
+below the trip bench's 2.8967 V, and 2.8902 V with the first load compensation. On the 232-unit
+string of the first cut, with the first load compensation and the shorter replica, it read 2.8986 V,
+the trip bench's figure there. The tap's settling after a fall of more than about 100 mV is
+therefore slower with the present string, on the late side. The response and collapse rows, whose
+steps are of that size, are met. The cause lies in how the clocked comparator loads the tap, which
+the divider bench's ramp with the clock low does not show. It stands in the pending list.
+
+Noise band
+~~~~~~~~~~
+
+``benches/noise_band.tcl`` takes the comparator's and divider's noise estimates of ``make noise``
+and finds the rail's distance above the falling trip at which the estimated rate of false
+assertions in fast mode falls to one a year. Reset needs two decisions below in a row. The
+comparator's noise is taken as independent from one decision to the next, and the divider's noise
+and the comparator's flicker noise from 1 kHz as the same for both decisions, since the tap's time
+constant is about one fast period. The rate is the clock frequency times the probability that both
+decisions read below. ``tests/test_noise_band.tcl`` checks the normal tail against tabulated
+values, the comparator-only case against Q(z) squared at one a year (z = 5.305), the scaling with
+the noise, the bounds of fully independent and fully shared noise, and missing, garbled or doubled
+figures.
+
+With 393.9 uV from the comparator, 22.2 uV of flicker and 171.8 uV (3.3 V range) or 167.0 uV (1.8 V
+range) from the divider (``make noise``, tt), the rail's noise is 2.08 mV rms and 1.16 mV rms, and
+the band is 11.9 mV in the 3.3 V range and 6.6 mV in the 1.8 V range. With the comparator's stiff
+input bound of 556.3 uV it is 15.6 and 8.7 mV.

@@ -35,7 +35,7 @@ during evaluation, and a latchless output stage drives the SR latch.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vmon | input | 0 to 3.6 V | monitored I/O rail, which also feeds the divider |
-| range18 | input | 0 or vmon | at vmon (within 0.11 V) selects the 1.8 V range (trip 1.62 V); 0 V, or any level more than 0.5 V below vmon, the 3.3 V range (trip 2.90 V); static |
+| range18 | input | 0 or vmon | at vmon (within 0.03 V) selects the 1.8 V range (trip 1.62 V); 0 V, or any level more than 0.5 V below vmon, the 3.3 V range (trip 2.90 V); static |
 | hyst | input | 0 or vrst | high adds release hysteresis; low or open releases at the falling trip; static, pulled low by about 15 nA |
 | vref | input | 0.6 V ± 9 mV | reference from the chip; reset is held while it is absent or far low |
 | clk | input | vdd | 10 MHz in fast mode, 1 MHz in slow mode, 50% duty |
