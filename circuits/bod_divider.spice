@@ -112,14 +112,14 @@ xgatespare spare vss cap_cmim w=11.20u l=11.20u
 xgatereplicaspare replicaspare vss cap_cmim w=11.20u l=11.20u
 
 * load compensation
-* Sized for no tap lag on a 1 V/us ramp at tt with the core on the tap and its clock low, about
-* half of the 195 fF of gate, switch and wire times 24/92 or 43/73 that the first sizes took. With
-* the 340 and 480 kohm taps those sizes led the rail by 15 and 13 ns. Each release tap shares its
+* 195 fF of gate, switch and wire times 24/92 or 43/73. The tap then leads a 1 V/us ramp by about
+* 15 ns. Half these sizes took the lead away, but left the tap so slow after a 450 mV fall that a
+* rail stepped to 50 mV below the trip was not reset within 400 ns. Each release tap shares its
 * trip tap's capacitor.
-xload24 vmon trip33 cap_cmim w=4.06u l=4.06u $ 25 fF
-xloadreplica24 vss replicatrip33 cap_cmim w=4.06u l=4.06u
-xload43 vmon trip18 cap_cmim w=5.12u l=5.12u $ 40 fF
-xloadreplica43 vss replicatrip18 cap_cmim w=5.12u l=5.12u
+xload24 vmon trip33 cap_cmim w=5.77u l=5.77u $ 51 fF
+xloadreplica24 vss replicatrip33 cap_cmim w=5.77u l=5.77u
+xload43 vmon trip18 cap_cmim w=8.70u l=8.70u $ 115 fF
+xloadreplica43 vss replicatrip18 cap_cmim w=8.70u l=8.70u
 
 * wire estimates
 xwiretap vtap vss cparasitic c=5f

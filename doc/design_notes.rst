@@ -502,7 +502,7 @@ fault 77 s more, and the whole ``.ci/run`` 2688 s, 44.8 minutes.
      - 1.9
      - 1 a corner
 
-The sign-off runs of the issue, all on clean clones and all ending SIGNOFF OPEN for the monitor
+The sign-off runs of that change, all on clean clones and all ending SIGNOFF OPEN for the monitor
 (only pending rows failing) and SIGNOFF PASS for the core, except the first:
 
 .. list-table::
@@ -2834,12 +2834,16 @@ The tap's Thevenin resistance is 347 kohm in the 3.3 V range and 484 kohm in the
 times that before (``make noise``, tt). The tap's settling after a rail step and the kick residue
 of one decision slow in proportion. Two changes keep them inside a fast period:
 
-- **Load compensation.** With the capacitors from vmon to each tap sized as before, for 195 fF of
-  gate, switch and wire times 24/92 or 43/73, the tap led the rail by 14.7 and 12.5 ns on the
-  divider bench's 1 V/us ramp at tt. They are now 25 fF and 40 fF, about half, which gave a lag
-  of 0.9 and 0.7 ns at tt, -5.3 and -2.7 ns at slow and 7.6 and 4.5 ns at fast (``signoff sim
-  signoff/lawful_rail.toml divider --corner tt,slow,fast``). The first sizes had also led by
-  about 10 ns at tt before the change (design notes, "The tap leads the rail").
+- **Load compensation.** The capacitors from vmon to each tap keep their sizes, for 195 fF of gate,
+  switch and wire times 24/92 or 43/73 (51 fF and 115 fF). The tap then leads the divider bench's
+  1 V/us ramp by 14.7 and 12.5 ns at tt, against about 10 ns before the change (see "The tap leads
+  the rail"). Halving them (25 fF and 40 fF) gave a lag of 0.9 and 0.7 ns at tt, -5.3 and -2.7 ns
+  at slow and 7.6 and 4.5 ns at fast (``signoff sim signoff/lawful_rail.toml divider --corner
+  tt,slow,fast``) and kept the nominal trips within 1.9 mV of those before, but the CI run of
+  commit ea46118, which had them, missed the collapse case from 3.3 V to 2.85 V at every corner:
+  reset_n was still high 400 ns after the rail stepped to 50 mV below the trip, because the tap
+  settled too slowly after the 450 mV fall. The first sizes are therefore back (see "CI run of the
+  change").
 - **Replica.** The replica repeated the string unit for unit only within 16 units of either tap.
   With the slower taps the divider_kickback bench left 0.22 mV of residue before the 21st decision
   in the 1.8 V range (0.10 mV before the change), and the nominal fast-mode trip18 fell 2.5 to 3.1
@@ -3058,3 +3062,63 @@ With 393.9 uV from the comparator, 22.2 uV of flicker and 171.8 uV (3.3 V range)
 range) from the divider (``make noise``, tt), the rail's noise is 2.08 mV rms and 1.16 mV rms, and
 the band is 11.9 mV in the 3.3 V range and 6.6 mV in the 1.8 V range. With the comparator's stiff
 input bound of 556.3 uV it is 15.6 and 8.7 mV.
+
+CI run of the change
+~~~~~~~~~~~~~~~~~~~~
+
+The CI run on a clean clone of commit ea46118 (``.ci/run``, empty HOME) gave these trip figures,
+each the mean and sigma of 30 fixed-seed mismatch samples, against the CI run of commit 9cc5974.
+The samples are other draws than before, because the divider's device list changed, and a mean of
+30 samples is known to about 1.6 mV at these sigmas, so the means compare only within that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, mean (sigma) in mV
+     - tt
+     - slow
+     - fast
+   * - trip33, fast mode, now
+     - -5.03 (9.32)
+     - -5.81 (8.72)
+     - -1.72 (11.15)
+   * - trip33, fast mode, before
+     - -3.30 (8.00)
+     - -4.90 (7.87)
+     - 0.25 (8.65)
+   * - trip33, slow mode, now
+     - -4.76 (9.42)
+     - -6.14 (8.71)
+     - -0.68 (11.05)
+   * - trip33, slow mode, before
+     - -3.65 (7.82)
+     - -4.90 (7.80)
+     - 0.25 (8.28)
+   * - trip18, fast mode, now
+     - -3.25 (4.98)
+     - -3.40 (4.60)
+     - -2.33 (5.81)
+   * - trip18, fast mode, before
+     - -3.25 (4.68)
+     - -4.23 (4.25)
+     - -1.25 (5.85)
+   * - trip18, slow mode, now
+     - -3.66 (5.05)
+     - -4.46 (4.65)
+     - -1.40 (5.82)
+   * - trip18, slow mode, before
+     - -2.90 (4.63)
+     - -3.41 (4.21)
+     - -0.90 (5.43)
+
+Every mean lies within 2 mV of its value before, the largest difference being -1.97 mV (trip33, fast
+mode, fast corner), of which the nominal instance already shows -1.88 mV. The sigma of the 3.3 V
+range rose at every corner, most at fast (11.15 against 8.65 mV), which 30 samples resolve only
+there. The string's share of it, from the fast-mode search at tt with and without the mismatch of
+the string's units and compensation capacitors (``mm_ok=0`` on each device of ``bod_string`` in a
+copy of the tree, ``signoff sim signoff/lawful_rail.toml trip33 --corner tt --samples 30``), was
+sqrt(9.32² - 8.83²) = 3.0 mV (3.3 mV in slow mode), against 4.6 mV expected from the ratio's sigma
+of 0.16%, so the string is still not resolved by 30 samples. The rest of the rise is likely the
+comparator's kick mismatch acting on the tap resistance, which is 2.6 times that before, but that
+was not separated. The worst 3 sigma bound, -35.2 mV at fast, still meets the stretch bound of
+±40 mV.

@@ -7,7 +7,7 @@ who worked concrete cases through it by hand. A second reading of the plan later
 L6 to L10 and, with the model, the logic benches and the flow, M1 to M4. A review of the signed-off
 monitor, which read the netlists, ran the circuits outside their benches and read the documents,
 added F1 to F12, and the change that added the slow mode's power bar and release hysteresis added
-H1 to H7. Every fix below is in the design. R7, F4, F9, F10, H4 and H5 need none in the circuit
+H1 to H8. Every fix below is in the design. R7, F4, F9, F10, H4 and H5 need none in the circuit
 yet, and the table gives the reason. No requirement was eased for any of them.
 
 .. list-table::
@@ -384,13 +384,16 @@ yet, and the table gives the reason. No requirement was eased for any of them.
        tap. The range stage runs on a third of its reference current.
      - power_slow_mode (at most 8 uW at tt); divider_ratio_33, divider_ratio_18
    * - H2
-     - At 2.6 times the tap resistance, the load compensation sized for 195 fF made the tap lead a
-       1 V/us ramp by 15 ns, and the replica repeated too little of the string, which left 0.22 mV
-       of kick residue on the 1.8 V tap and moved its nominal fast-mode trip by about 3 mV.
-     - medium
-     - The load compensation is about half (25 fF and 40 fF), sized for no lag at tt, and the
-       replica repeats the string unit for unit from node 4 to node 76.
-     - trip rows in both modes at every corner; divider (tap lag); divider_kickback block bench
+     - At 2.6 times the tap resistance the replica repeated too little of the string, which left
+       0.22 mV of kick residue on the 1.8 V tap and moved its nominal fast-mode trip by about 3 mV.
+       Load compensation halved to take away the tap's 15 ns lead on a ramp left the tap so slow
+       after a 450 mV fall that the collapse case to 50 mV below the trip missed 400 ns at every
+       corner.
+     - serious
+     - The replica repeats the string unit for unit from node 4 to node 76, and the load
+       compensation keeps its first sizes (51 fF and 115 fF).
+     - collapse, trip rows in both modes (every corner); divider (tap lag); divider_kickback block
+       bench
    * - H3
      - A release select that fails leaves the monitor without hysteresis, or reading the release tap
        whatever reset does, which moves the falling trip by the hysteresis.
@@ -409,10 +412,11 @@ yet, and the table gives the reason. No requirement was eased for any of them.
      - hysteresis benches (the first cut stepped 200 ns after the release and read the early trip)
    * - H5
      - After a rail fall of 130 mV the tap settles over about 2 us, and a trip read 0.8 us later lay
-       9.4 mV below the settled trip at tt, on the late side.
+       9.4 mV below the settled trip at tt, on the late side (half the load compensation; 6.5 mV
+       with the first sizes).
      - medium
-     - None yet. The trip rows step 20 mV, and the response and collapse rows, which fall 100 mV
-       and more, are met at every corner. The load compensation for a clocked comparator is open.
+     - None yet beyond the first sizes of the load compensation. The trip rows step 20 mV, and the
+       response and collapse rows, which fall 100 mV and more, are met at every corner.
      - response, collapse (every corner); the item stands in signoff/pending
    * - H6
      - A hyst pin left open or at a mid level could leave both release switches of a range off, and
@@ -429,3 +433,13 @@ yet, and the table gives the reason. No requirement was eased for any of them.
      - hyst high holds reset after one assertion until the rail has risen by the hysteresis. The
        datasheet gives the noise band above the trip, from the noise estimate.
      - ``make noise`` and ``benches/noise_band.tcl`` (estimate, outside CI); tests/test_noise_band.tcl
+   * - H8
+     - With its tail cut to a third for the slow mode's power, the range stage took 2.3 us to
+       change range after range18 stepped to the rail, where the function bench allows about
+       0.85 us, and a longer latch pmos slowed its own flip about nine times.
+     - medium
+     - The reference is a third and the tail half of before, and each latch pull-up is a short
+       pmos under a long always-on one. The least take margin falls to 0.034 V at cold, which the
+       datasheet states.
+     - function, range_sweep, range_ramp, rail_sag (every corner); range_sweep and rail_sag block
+       benches at the four crossings
