@@ -2855,8 +2855,8 @@ Trips of the nominal instance
 
 The nominal trip (no mismatch) of the string before the change and of the present one, each from
 ``signoff sim signoff/lawful_rail.toml trip33 trip18 --samples 0`` at each corner on the extracted
-core, differ by at most 1.9 mV in fast mode and 1.4 mV in slow mode. The fast-mode search step is
-0.94 mV in the 3.3 V range and 0.63 mV in the 1.8 V range.
+core, differ by at most 1.3 mV, except the 1.8 V range's fast-mode trip at slow, which is 2.5 mV
+higher. The fast-mode search step is 0.94 mV in the 3.3 V range and 0.63 mV in the 1.8 V range.
 
 .. list-table::
    :header-rows: 1
@@ -2870,36 +2870,41 @@ core, differ by at most 1.9 mV in fast mode and 1.4 mV in slow mode. The fast-mo
      - fast, now
    * - 3.3 V range, fast mode
      - -2.34
-     - -3.28
-     - -4.22
-     - -4.22
-     - 0.47
      - -1.41
+     - -4.22
+     - -3.28
+     - 0.47
+     - -0.47
    * - 3.3 V range, slow mode
      - -2.63
      - -3.75
      - -3.56
-     - -4.88
+     - -4.50
      - 0.38
-     - -0.19
+     - 0.00
    * - 1.8 V range, fast mode
      - -2.81
-     - -2.81
-     - -4.06
-     - -2.81
      - -1.56
-     - -2.19
+     - -4.06
+     - -1.56
+     - -1.56
+     - -1.56
    * - 1.8 V range, slow mode
      - -2.53
-     - -3.47
+     - -3.34
      - -2.84
-     - -4.03
+     - -3.72
      - -1.09
-     - -1.34
+     - -1.47
 
-"Before" is commit 055b319 and "now" commit ea46118, each run in its own checkout.
+"Before" is commit 055b319 and "now" commit 735287c, each run in its own checkout. The fast-mode
+trips rise where the tap leads the rail most, at slow, because a tap that overshoots the 20 mV
+step of the search reads below a little early. With half the load compensation (commit ea46118)
+the fast-mode trips were -3.28, -4.22 and -1.41 mV (3.3 V range) and -2.81, -2.81 and -2.19 mV
+(1.8 V range) at tt, slow and fast, all within 1.9 mV of before, but that compensation failed the
+collapse row.
 
-In slow mode every trip is 0.2 to 1.4 mV lower than before. The divider bench's ratios (0.20687 and
+In slow mode every trip is 0.4 to 1.1 mV lower than before. The divider bench's ratios (0.20687 and
 0.37065 at tt, against 0.20689 and 0.37067 before) account for 0.3 mV of the opposite sign, and the
 reference error (vrefc less vref, -0.040 mV against -0.014 mV before, from the replica's larger
 rshunt leakage path) for about 0.1 mV of this sign. The rest was not traced. The sampled means of
