@@ -75,6 +75,45 @@ Ports
      - 3.0 to 3.6 V
      - always-on reset domain
 
+Modes
+-----
+
+Three static choices set the monitor's behaviour. Each is made by the integrator at a pin or at the
+clock source, and none may change while the monitor is expected to hold reset correctly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Set by
+     - Effect
+     - Figure and run
+   * - 3.3 V range
+     - range18 at vss
+     - falling trip 2.900 V (tap 24/116)
+     - trip error and hysteresis rows below
+   * - 1.8 V range
+     - range18 at vmon
+     - falling trip 1.619 V (tap 43/116)
+     - the same
+   * - Fast mode
+     - clk at 10 MHz
+     - assertion within 400 ns of a rail step (258.2 ns worst over the corners)
+     - response bench, CI run of ea46118
+   * - Slow mode
+     - clk at 1 MHz
+     - assertion 1.5 to 2.5 us after the crossing, 7.58 uW at tt
+     - power bench, CI run of ea46118; phases from ``make model-phases``
+   * - No hysteresis
+     - hyst at vss or open
+     - reset released sixteen decisions above the falling trip
+     - trip rows
+   * - Release hysteresis
+     - hyst at vrst
+     - reset released sixteen decisions above the release level, HYS33RANGE mV (3.3 V range) and
+       HYS18RANGE mV (1.8 V range) above the falling trip, which does not move
+     - hysteresis benches, nominal instance, three corners, commit 735287c
+
 Operating conditions
 --------------------
 
@@ -138,8 +177,11 @@ Electrical characteristics
 The figures come from three kinds of simulation, each named in the table: the extracted core
 (bod_core drawn and extracted, capacitance only, with the rest of the monitor as schematic with wire
 estimates and the logic as the kit's standard-cell transistors), the schematic, and the model. Unless
-a row says otherwise they are from the sign-off run of CI on commit b7d9cf0 (``.ci/run``, which runs
-``signoff run signoff/lawful_rail.toml`` and ``signoff run signoff/lawful_rail_core.toml``). Trip
+a row says otherwise they are from the sign-off run of CI on commit ea46118 (``.ci/run``, which runs
+``signoff run signoff/lawful_rail.toml`` and ``signoff run signoff/lawful_rail_core.toml``), whose
+divider had half the present load compensation. With the present sizes the nominal fast-mode trips
+lie 0.6 to 1.9 mV above that run's and the slow-mode trips within 0.4 mV of them (design notes,
+"Trips of the nominal instance"), and the sampled rows were not run again. Trip
 errors are each sample's own falling trip minus the nominal trip, over 30 fixed-seed mismatch
 samples at each of the three corners (90 in all), and typ is their mean.
 
@@ -162,23 +204,23 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - design (24/116 of the rail equals 0.6 V)
    * - Trip error, 3.3 V range
      - fast mode, 90 samples
-     - -27.7
-     - -2.7
-     - 14.5
+     - -23.0
+     - -4.2
+     - 25.8
      - mV
      - extracted core
    * - Trip error, 3.3 V range
      - slow mode, 90 samples
-     - -26.2
-     - -2.8
-     - 13.7
+     - -21.9
+     - -3.9
+     - 26.4
      - mV
      - extracted core
    * - Trip error at 3 sigma, 3.3 V range
-     - fast mode, worst of three corners (slow low, fast high)
-     - -28.5
+     - fast mode, worst of three corners (fast)
+     - -35.2
      -
-     - 26.2
+     - 31.7
      - mV
      - extracted core
    * - Falling trip, 1.8 V range
@@ -190,44 +232,58 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - design (43/116 of the rail equals 0.6 V at 1.6186 V)
    * - Trip error, 1.8 V range
      - fast mode, 90 samples
-     - -19.1
-     - -2.9
-     - 10.9
+     - -16.6
+     - -3.0
+     - 13.4
      - mV
      - extracted core
    * - Trip error, 1.8 V range
      - slow mode, 90 samples
-     - -17.7
-     - -2.4
-     - 9.9
+     - -15.0
+     - -3.2
+     - 14.7
      - mV
      - extracted core
    * - Trip error at 3 sigma, 1.8 V range
      - fast mode, worst corner (fast)
-     - -18.8
+     - -19.8
      -
-     - 16.3
+     - 15.1
      - mV
      - extracted core
-   * - Hysteresis
+   * - Hysteresis, hyst low
      -
      -
      - none
      -
      -
      - design (sixteen decisions above the trip release reset)
+   * - Hysteresis, hyst high, 3.3 V range
+     - fast mode, nominal instance, three corners
+     - HYS33MIN
+     - 61.7
+     - HYS33MAX
+     - mV
+     - extracted core (hysteresis33 bench, commit 735287c); typ is the drawn step
+   * - Hysteresis, hyst high, 1.8 V range
+     - fast mode, nominal instance, three corners
+     - HYS18MIN
+     - 38.5
+     - HYS18MAX
+     - mV
+     - extracted core (hysteresis18 bench, commit 735287c); typ is the drawn step
    * - Divider ratio, 3.3 V range
      - three corners
+     - 0.20686
+     - 0.20687
      - 0.20688
-     - 0.20689
-     - 0.20689
      -
      - schematic (divider bench)
    * - Divider ratio, 1.8 V range
      - three corners
+     - 0.37063
+     - 0.37065
      - 0.37067
-     - 0.37068
-     - 0.37068
      -
      - schematic (divider bench)
    * - Comparator threshold
@@ -273,30 +329,30 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - nA
      - schematic (vref_detector bench)
    * - range18 level that takes the 1.8 V range
-     - below vmon, worst of rails 1.62 to 3.6 V, three corners and four crossings
-     - 0.11
-     - 0.22
-     - 0.26
+     - below vmon, rails 1.62 to 3.6 V, three corners and four crossings
+     - 0.03
+     - 0.16
+     - 0.20
      - V
      - schematic (range_sweep bench)
    * - range18 level that leaves the 1.8 V range
      - below vmon, the same
-     - 0.26
-     - 0.29
-     - 0.32
+     - 0.23
+     - 0.24
+     - 0.27
      - V
      - schematic (range_sweep bench)
    * - Range stage current from the rail
      - any range18 level, rails of 1.0 to 3.6 V, three corners and four crossings
-     - 0.47
-     - 0.73
-     - 1.03
+     - 0.23
+     - 0.39
+     - 0.55
      - uA
      - schematic (range_sweep bench)
    * - Model trip minus transistor trip
      - 3.3 V and 1.8 V range, tt
      -
-     - 0.71, 0.70
+     - 2.34, 0.70
      -
      - mV
      - model against extracted core
@@ -429,41 +485,37 @@ Power
      - Source
    * - vdd
      - 3.3 V range, rail at 3.3 V, slow mode (1 MHz), tt
-     - 0.79
+     - 0.78
      - uW
      - extracted core
    * - vmon
      - the same
-     - 15.18
+     - 5.90
      - uW
      - extracted core
    * - vrst
      - the same
-     - 1.85
+     - 0.91
      - uW
      - extracted core
    * - Total
      - the same
-     - 17.82
-     - uW
-     - extracted core
-   * - Total, fast mode (10 MHz)
-     - 3.3 V range, rail at 3.3 V, tt
-     - 19.90
+     - 7.58
      - uW
      - extracted core
 
-The slow-mode figures are from the CI run of commit b7d9cf0, and the fast-mode total from the CI run
-of commit d5cd087, before the range stage and the detectors, in which the power bench ran the fast
-clock by mistake (design notes, "Power bench ran in fast mode"). The string draws most of the power,
-in proportion to the square of the rail. The range stage adds about 0.5 uA from the rail and 0.43 uA
-from vrst, and the detectors a few tens of nA each.
+The figures are from the CI run of commit ea46118, whose divider differs from the present one only
+in its load compensation capacitors, which draw no DC current. The slow mode's total is held to
+8 uW by a row of its own. The string (about 2.1 Mohm) draws most of the power, in proportion to
+the square of the rail. The range stage adds about 0.39 uA from the rail and about 0.14 uA from vrst,
+and the detectors a few tens of nA each. The fast-mode total was 19.90 uW at tt with the 0.8 Mohm
+string (CI run of commit d5cd087) and was not measured again.
 
 .. figure:: plots/power.png
 
    Power against the rail in both ranges, slow mode, tt, extracted core (``make curves``, record
-   ``build/records/power_curve.txt``, circuits of commit 05a2758, before the range stage and the
-   detectors; not drawn again).
+   ``build/records/power_curve.txt``, circuits of commit 05a2758, with the 0.8 Mohm string, before
+   the range stage and the detectors; not drawn again).
 
 Noise
 -----
@@ -594,7 +646,7 @@ Real-number model
 
 ``model/bod_monitor_model.sv`` has the ports of the monitor, with vmon, vref and the supplies as
 ``real``. It reads its parameters as plusargs and stops with the parameter's name if one is missing
-or not a number. The values at tt, from the model bench of the CI run of commit b7d9cf0, are:
+or not a number. The values at tt, from the model bench of the CI run of commit ea46118, are:
 
 .. list-table::
    :header-rows: 1
@@ -604,10 +656,10 @@ or not a number. The values at tt, from the model bench of the CI run of commit 
      - Value at tt
    * - ``+bod_ratio33``
      - tap over rail, 3.3 V range
-     - 0.206887
+     - 0.206871
    * - ``+bod_ratio18``
      - tap over rail, 1.8 V range
-     - 0.370675
+     - 0.37065
    * - ``+bod_offset_mv``
      - comparator threshold, vtap minus vref (mV)
      - -0.351562
@@ -628,20 +680,27 @@ Two more plusargs, ``+bod_vrst_trip_v`` (1.70732 V at tt) and ``+bod_vref_level_
 at tt), give the levels of the vrst detector and of the reference-loss detector, each measured by the
 model bench on its detector's own deck. The model holds reset while vref is below the latter.
 
-``+bod_release_ratio33`` and ``+bod_release_ratio18`` (0.202535 and 0.361988 at tt) give the ratios
+``+bod_release_ratio33`` and ``+bod_release_ratio18`` (0.202561 and 0.36203 at tt) give the ratios
 of the release taps, which the model uses while hyst is high and reset_n is low. The model's release
-level was 61.9 mV above its falling trip in the 3.3 V range and 38.6 mV above it in the 1.8 V range
+level was 61.6 mV above its falling trip in the 3.3 V range and 38.6 mV above it in the 1.8 V range
 at tt.
 
-The tap time constant is zero because the compensated divider leads the rail by about 10 ns rather
-than lagging it, which a first-order lag can't represent. On fast ramps the model therefore asserts
-somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip was 0.71 mV above
-the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt. It decides at every clock edge whatever vdd is, so
+The tap time constant is zero because the compensated divider leads the rail by about 15 ns rather
+than lagging it, which a first-order lag can't represent. In the CI run of commit ea46118, whose load
+compensation was half the present one, the bench measured a lag of 0.87 ns. On fast ramps the model therefore asserts
+somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip was 2.34 mV above
+the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt (CI run of commit
+ea46118). It decides at every clock edge whatever vdd is, so
 it does not model the comparator at a low core supply.
 
 Open limits
 -----------
 
-Every row of the specification is met in the CI run of commit b7d9cf0, including the stretch bound
-of ±40 mV on the 3.3 V range trip error (worst 3 sigma bound 28.5 mV), and no limit is open. The
-noise above is an estimate and is not part of any row.
+Every row of the specification was met in the CI run of commit ea46118 except the project's
+collapse row, which the present load compensation mends (collapse met at every corner with
+``signoff sim``), and the sampled trip rows of the present commit were not run before it landed.
+The stretch bound of ±40 mV on the 3.3 V range trip error was met there with a worst 3 sigma bound
+of 35.2 mV. The slow mode's power is met at 7.58 uW against 8 uW. Three items stand open in
+``signoff/pending``: the sign-off time, the tap's settling after a rail fall of more than about
+100 mV, and the 1.8 V range's nominal fast-mode trip at slow, 2.5 mV above its value before the
+present string. The noise above is an estimate and is not part of any row.

@@ -407,12 +407,12 @@ yet, and the table gives the reason. No requirement was eased for any of them.
        tap to the trip tap and the tap takes about 2 us to settle, so a rail falling within that
        time trips up to about 10 mV early.
      - minor
-     - None. The early trip errs toward reset. The hysteresis rows judge the trip 2 us after the
+     - None. The early trip errs toward reset. The hysteresis rows judge the trip 4 us after the
        release, and the datasheet states the window.
      - hysteresis benches (the first cut stepped 200 ns after the release and read the early trip)
    * - H5
      - After a rail fall of 130 mV the tap settles over about 2 us, and a trip read 0.8 us later lay
-       9.4 mV below the settled trip at tt, on the late side (half the load compensation; 6.5 mV
+       9.4 mV below the settled trip at tt, on the late side (half the load compensation; 8.4 mV
        with the first sizes).
      - medium
      - None yet beyond the first sizes of the load compensation. The trip rows step 20 mV, and the
