@@ -25,7 +25,7 @@ setplot const
 * it, holds there for wait_cycles and four more, and steps to the level 50 ns before a rising
 * edge. reset_n must stay high until the first fall and is read after the third falling edge from the
 * last. The tap takes about 2 us to settle from the first fall and from the release tap's charge,
-* longer at slow, so the step comes 4 us after the release (design notes, "Release select").
+* so the step comes 2 us after the release (design notes, "Release select").
 let fall_por = 30n
 let fall_released = 17 * clock_period
 let fall_drop = 17.5 * clock_period

@@ -3,7 +3,7 @@ hysteresis of the 3.3 V range, fast mode
 * After each release with hyst high the tap switch leaves vtap a few mV low, recovering over
 * microseconds (0.27 mV in the 3.3 V range at slow 2.1 us on), so the falling runs hold the
 * start level for 16 cycles after the release before the rail comes down.
-.param search_step=0.9375m narrow_halvings=3 full_halvings=8 start_offset=0.15 wait_cycles=36
+.param search_step=0.9375m narrow_halvings=3 full_halvings=8 start_offset=0.15 wait_cycles=16
 .include monitor_digital.inc
 .include hysteresis.inc
 .end

@@ -110,8 +110,8 @@ clock source, and none may change while the monitor is expected to hold reset co
      - trip rows
    * - Release hysteresis
      - hyst at vrst
-     - reset released sixteen decisions above the release level, HYS33RANGE mV (3.3 V range) and
-       HYS18RANGE mV (1.8 V range) above the falling trip, which does not move
+     - reset released sixteen decisions above the release level, 57 to 62 mV (3.3 V range) and
+       37 to 39 mV (1.8 V range) above the falling trip, which does not move
      - hysteresis benches, nominal instance, three corners, commit 735287c
 
 Operating conditions
@@ -260,16 +260,16 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - design (sixteen decisions above the trip release reset)
    * - Hysteresis, hyst high, 3.3 V range
      - fast mode, nominal instance, three corners
-     - HYS33MIN
+     - 57.0
      - 61.7
-     - HYS33MAX
+     - 61.7
      - mV
      - extracted core (hysteresis33 bench, commit 735287c); typ is the drawn step
    * - Hysteresis, hyst high, 1.8 V range
      - fast mode, nominal instance, three corners
-     - HYS18MIN
+     - 36.7
      - 38.5
-     - HYS18MAX
+     - 39.2
      - mV
      - extracted core (hysteresis18 bench, commit 735287c); typ is the drawn step
    * - Divider ratio, 3.3 V range
@@ -700,7 +700,8 @@ Every row of the specification was met in the CI run of commit ea46118 except th
 collapse row, which the present load compensation mends (collapse met at every corner with
 ``signoff sim``), and the sampled trip rows of the present commit were not run before it landed.
 The stretch bound of ±40 mV on the 3.3 V range trip error was met there with a worst 3 sigma bound
-of 35.2 mV. The slow mode's power is met at 7.58 uW against 8 uW. Three items stand open in
+of 35.2 mV. The slow mode's power is met at 7.58 uW against 8 uW. Four items stand open in
 ``signoff/pending``: the sign-off time, the tap's settling after a rail fall of more than about
-100 mV, and the 1.8 V range's nominal fast-mode trip at slow, 2.5 mV above its value before the
-present string. The noise above is an estimate and is not part of any row.
+100 mV, the 1.8 V range's nominal fast-mode trip at slow, 2.5 mV above its value before the
+present string, and the 3.3 V range's falling trip with hyst high at slow, 3.75 mV above that with
+hyst low. The noise above is an estimate and is not part of any row.

@@ -2973,7 +2973,7 @@ held at 3.06 V, vtap less vrefc before each rising edge fell short of its value 
 1.2 mV at slow), and in the 1.8 V range by 6.0, 0.9 and 0.2 mV 46 ns, 1.05 us and 2.15 us after it
 at slow (the first cut of the hysteresis bench, on the 232-unit string of the same resistance).
 A rail that falls within about 2 us of a release therefore trips early, by up to about 10 mV at the
-rail, which errs toward reset. The hysteresis rows read the falling trip 4.1 us after the release.
+rail, which errs toward reset. The hysteresis rows read the falling trip 2.1 us after the release.
 
 Hysteresis benches
 ~~~~~~~~~~~~~~~~~~
@@ -2982,7 +2982,7 @@ Hysteresis benches
 inner cells as XSPICE gates, nominal instance, fast mode, and find on ``reset_n`` the falling trip
 with hyst low, the falling trip with hyst high and the release level with hyst high. The falling
 runs start released, fall from a start level to 20 mV above the level at the release, hold there
-40 cycles, then step down, so that the step comes 4.1 us after the release with either hyst level. The release runs
+20 cycles, then step down, so that the step comes 2.1 us after the release with either hyst level. The release runs
 start with por_n low and reset asserted, step the rail up 20 mV to the level, and count the sixteen
 decisions from the fourth edge. The searches use the trip search's grids (0.9375 mV and 0.625 mV),
 with a narrow bracket first, and the hyst-high falling search first tries the hyst-low trip's last
@@ -3011,15 +3011,15 @@ hysteresis18``, commit 735287c) gave:
      - fast
    * - falling trip, hyst low and high, 3.3 V range (V)
      - 2.8986, 2.8986
-     - S33FALL
+     - 2.8977, 2.9014
      - 2.8995, 2.8995
    * - release level, 3.3 V range (V)
      - 2.9594
-     - S33REL
+     - 2.9584
      - 2.9612
    * - hysteresis, 3.3 V range (mV)
      - 60.8
-     - S33HYS
+     - 57.0
      - 61.7
    * - falling trip, hyst low and high, 1.8 V range (V)
      - 1.6177, 1.6177
@@ -3034,15 +3034,19 @@ hysteresis18``, commit 735287c) gave:
      - 36.7
      - 39.2
 
-The falling trip with hyst high lies within one search step of that with hyst low at every corner,
-and in the 3.3 V range it equals the trip bench's nominal fast-mode trip at tt and fast. In the
+The falling trip with hyst high lies within one search step of that with hyst low at every corner
+but slow in the 3.3 V range, where it lies four steps above it, and in the 3.3 V range the hyst-low
+trip equals the trip bench's nominal fast-mode trip at tt and fast. In the
 1.8 V range it lies one step below it at tt and fast. With half the load compensation (commit
 d73e1de) the same benches gave 66.4, 65.5 and 65.5 mV and 40.4, 39.8 and 41.0 mV, with falling
 trips up to 2.8 mV below the trip bench's, because the rail reaches 20 mV above the level from
 150 mV above it 2 us before the step (the bench's wait then) and that tap had not settled from
-the fall. With the first sizes back and a wait of 2.1 us the hyst-high falling trip at slow in the
-3.3 V range lay four steps (3.75 mV) above the hyst-low one, from the release tap's charge, so the
-wait is now 4.1 us.
+the fall. With the first sizes back the hyst-high falling trip at slow in the 3.3 V range lay four
+steps (3.75 mV) above the hyst-low one, and with the wait after the release lengthened to 4.1 us it
+lay five steps (4.69 mV) above it, so the release tap's charge is not the cause. After the release
+both gates of the release select stand as with hyst low, so the difference lies in the state that
+the release run leaves. It was not found, and the row hysteresis_fall_shift_33 stands in the
+pending list with the bench's wait back at 2.1 us.
 
 With the rail held 150 mV above the level until 0.4 us before its final 20 mV step, as in the
 bench's first cut, the falling trip with hyst low read 2.8873 V at tt on the present string, 9.4 mV

@@ -401,13 +401,14 @@ yet, and the table gives the reason. No requirement was eased for any of them.
      - release is hyst high and reset_n low, made in the vrst domain, and the tap and the replica
        move through the same two series switches.
      - hysteresis_33, hysteresis_18, hysteresis_fall_shift_33, hysteresis_fall_shift_18 (every
-       corner); logic_bench (the model's testbench with hyst high and low)
+       corner; the 3.3 V range's shift misses at slow and stands in signoff/pending); logic_bench
+       (the model's testbench with hyst high and low)
    * - H4
      - When reset is released with hyst high, the comparator's gate charge moves from the release
        tap to the trip tap and the tap takes about 2 us to settle, so a rail falling within that
        time trips up to about 10 mV early.
      - minor
-     - None. The early trip errs toward reset. The hysteresis rows judge the trip 4 us after the
+     - None. The early trip errs toward reset. The hysteresis rows judge the trip 2 us after the
        release, and the datasheet states the window.
      - hysteresis benches (the first cut stepped 200 ns after the release and read the early trip)
    * - H5

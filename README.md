@@ -110,9 +110,9 @@ passives), fast (ff, 1.32 V, 105 C, vrst 3.0 V, bcs passives).
 | power-up, vrst rising before por_n, misses | 0 | 0 | 0 | 0 | met |
 | power-up, vrst rising under a live core, misses | 0 | 0 | 0 | 0 | met |
 | power-up, 100 us vdd ramp, misses | 0 | 0 | 0 | 0 | met |
-| hysteresis with hyst high, 3.3 V range, present commit (mV) | 49 to 74 | 60.8 | S33HYS | 61.7 | met |
+| hysteresis with hyst high, 3.3 V range, present commit (mV) | 49 to 74 | 60.8 | 57.0 | 61.7 | met |
 | hysteresis with hyst high, 1.8 V range, present commit (mV) | 31 to 46 | 37.9 | 36.7 | 39.2 | met |
-| falling trip with hyst high less hyst low, present commit (mV) | within one step (0.94, 0.63) | 0, 0 | S33SHIFT, -0.63 | 0, 0 | met |
+| falling trip with hyst high less hyst low, present commit (mV) | within one step (0.94, 0.63) | 0, 0 | 3.75, -0.63 | 0, 0 | missed at slow in the 3.3 V range, pending |
 | divider ratio, 3.3 V range | 0.2064 to 0.2074 | 0.20687 | 0.20686 | 0.20688 | met |
 | divider ratio, 1.8 V range | 0.3698 to 0.3716 | 0.37065 | 0.37063 | 0.37067 | met |
 | range sweep, fewest and most tap switch pairs conducting | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | met |
