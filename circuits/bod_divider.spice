@@ -84,7 +84,9 @@ xtripinvn trip release vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.1
 
 * trip and release switches
 * The tap in use moves half a unit down (3.3 V range) or one (1.8 V range) while release is high,
-* and the replica moves with it, so the switches' charge is common mode. About 4 kohm each.
+* and the replica moves with it, so the switches' gate charge is common mode. The comparator's
+* gate charge at the old tap level is not, and the tap takes about 2 us to settle after each move.
+* About 4 kohm each, small beside the taps.
 xtrip33 trip33 trip tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrelease33 release33 release tap33 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtrip18 trip18 trip tap18 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

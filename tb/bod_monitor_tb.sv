@@ -33,6 +33,11 @@ module bod_monitor_tb;
   end
 
   // checks
+  // rail at which the tap of this ratio meets the model's threshold
+  function automatic real rail_at(input real ratio);
+    return (vref + dut.offset_mv * 1.0e-3) / ratio;
+  endfunction
+
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
@@ -108,7 +113,7 @@ module bod_monitor_tb;
     period  = clock_period;
     range18 = range;
     hyst    = hyst_level;
-    trip    = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.ratio18 : dut.ratio33);
+    trip    = rail_at(range ? dut.ratio18 : dut.ratio33);
     rail_high = 1.1 * trip;
     rail_low  = 0.75 * trip;
     $sformat(case_name, "%s range, %0.0f ns clock, hyst %b", range ? "1.8 V" : "3.3 V", period, hyst);
@@ -221,8 +226,8 @@ module bod_monitor_tb;
     real below_trip;
     period  = clock_period;
     range18 = range;
-    trip    = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.ratio18 : dut.ratio33);
-    release_level = (vref + dut.offset_mv * 1.0e-3) / (range ? dut.release_ratio18 : dut.release_ratio33);
+    trip    = rail_at(range ? dut.ratio18 : dut.ratio33);
+    release_level = rail_at(range ? dut.release_ratio18 : dut.release_ratio33);
     gap           = release_level - trip;
     above_release = release_level + gap / 2;
     between       = trip + gap / 2;
