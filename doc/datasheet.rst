@@ -329,14 +329,15 @@ samples at each of the three corners (90 in all), and typ is their mean.
      - nA
      - schematic (vref_detector bench)
    * - range18 level that takes the 1.8 V range
-     - below vmon, rails 1.62 to 3.6 V, three corners and four crossings
+     - range18 ramped over 100 us through 1 kΩ, below vmon, rails 1.62 to 3.6 V, three corners
+       and four crossings
      - 0.03
      - 0.16
      - 0.20
      - V
      - schematic (range_sweep bench)
    * - range18 level that leaves the 1.8 V range
-     - below vmon, the same
+     - range18 ramped over 100 us through 1 kΩ, below vmon, the same
      - 0.23
      - 0.24
      - 0.27
@@ -428,7 +429,8 @@ without reset. Choose fast mode where the rail can fall faster than the response
      - clock periods
      - design
    * - Release after vrst passes its detector trip, or after por_n
-     - either mode, sixteen decisions above the trip
+     - either mode, sixteen decisions above the trip, 3.3 V range; in the 1.8 V range, counted
+       from when the range latch takes the 1.8 V range
      - 15.5
      -
      - 16.5
@@ -580,15 +582,18 @@ Application notes
 -----------------
 
 range18 is a static pin. Tie it to vss for the 3.3 V range or to vmon for the 1.8 V range, and never
-change it while the monitor runs. A comparator on vmon compares range18 with the rail itself, and the
-1.8 V range is taken only once range18 is within 0.03 to 0.20 V of the rail (least at a 3.6 V rail
-and cold), so range18 driven from the rail must drop less than 0.03 V. It is left again once range18 falls 0.23 to 0.26 V below the
+change it while the monitor runs. A comparator on vmon compares range18 with the rail itself, and on
+a 100 us ramp the 1.8 V range is taken only once range18 is within 0.03 to 0.20 V of the rail (least
+at a 3.6 V rail and cold), so range18 driven from the rail must drop less than 0.03 V. Held still,
+range18 can leave the 1.8 V range at a smaller drop than on that ramp, so it must be tied to the
 rail. Any lower level, a floating pin pulled to a mid level included, selects the 3.3 V range, the
 higher trip, which errs toward reset. range18 draws no DC current, and the stage adds at most 0.55 uA
 to the rail at any pin level. A latch on vrst holds the selection and drives the tap switches, so
 the selected switch stays fully on while the rail collapses. Below a rail of about 1.15 V (0.97 to
 1.34 V over the corners) the comparator's outputs are held low and the latch keeps its state. The
-latch starts in the 3.3 V range when vrst rises.
+latch starts in the 3.3 V range when vrst rises. In the 1.8 V range it takes the 1.8 V range only
+once the range stage's bias has started, several microseconds after vrst rises, and reset is
+released sixteen decisions after that.
 
 With range18 held at 1.2 V while the rail ramps from 0 V to 3.3 V over 100 us, the 1.8 V range is
 held only between rails of 1.21 to 1.39 V and 1.47 to 1.52 V, below its own 1.62 V trip, at slow
@@ -631,8 +636,8 @@ to 0 V in fast mode. It only catches a reference that is absent or far low and d
 band above.
 
 At power-up reset_n is low until por_n has risen, vrst has passed its detector's trip, vref is
-present, and sixteen decisions above the trip have been taken. reset_n is also low while vdd is
-below the shifter's detector trip with vrst present. Any supply order can be used.
+present, and sixteen decisions above the trip have been taken. reset_n is also low, after a delay,
+while vdd is below the shifter's detector trip with vrst present. Any supply order can be used.
 
 The vrst detector trips at 1.15 to 2.28 V (three corners and four crossings), only as far as the
 tap switches need to conduct, and the release follows sixteen decisions later. On a slow vrst ramp
@@ -692,6 +697,10 @@ somewhat later than the transistors (10 mV at 1 V/us). The model's falling trip 
 the transistors' in the 3.3 V range and 0.70 mV above in the 1.8 V range at tt (CI run of commit
 ea46118). It decides at every clock edge whatever vdd is, so
 it does not model the comparator at a low core supply.
+
+The debounce block, in the model as in its RTL, is reset by a falling edge of por_n or by a falling
+clk edge while por_n is low. A testbench that holds por_n low from time zero must give clk a falling
+edge before it releases por_n, or drive por_n low after time zero. Otherwise reset_n stays unknown.
 
 Open limits
 -----------

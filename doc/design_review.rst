@@ -444,3 +444,9 @@ yet, and the table gives the reason. No requirement was eased for any of them.
        datasheet states.
      - function, range_sweep, range_ramp, rail_sag (every corner); range_sweep and rail_sag block
        benches at the four crossings
+   * - D1
+     - Datasheet and README overstated the 1.8 V range's power-up release, the range18 levels
+       held still and the vdd level of reset, and omitted the model's por_n start.
+     - minor
+     - Those rows and sentences now state their conditions.
+     - documents only

@@ -45,12 +45,13 @@ during evaluation, and a latchless output stage drives the SR latch.
 | vrst | supply | 3.0 to 3.6 V | always-on reset domain |
 
 Reset is asserted after two consecutive clocked decisions below the trip and released after sixteen
-consecutive decisions above it, or above the release level while hyst is high. It is also asserted while vdd is below about 0.9 V with vrst present,
-and while vref is absent or far low (below 0.29 to 0.55 V over the corners), and it is held at
-power-up until por_n has risen, vrst can drive the tap switches (its detector trips at 1.15 to
-2.28 V), and sixteen decisions above the trip have been seen. reset_n is no power-on reset of the
-reset domain, which needs its own below that level. reset_n is valid only while clk runs. With the
-clock stopped the monitor holds its last decision and cannot assert reset.
+consecutive decisions above it, or above the release level while hyst is high. It is also asserted,
+after a delay, while vdd is below the shifter's vdd detector trip (0.79 V at tt, and lower at the
+fast corner) with vrst present, and while vref is absent or far low (below 0.29 to 0.55 V over the
+corners), and it is held at power-up until por_n has risen, vrst can drive the tap switches (its
+detector trips at 1.15 to 2.28 V), and sixteen decisions above the trip have been seen. reset_n is
+no power-on reset of the reset domain, which needs its own below that level. reset_n is valid only
+while clk runs. With the clock stopped the monitor holds its last decision and cannot assert reset.
 
 ## Modes
 
