@@ -3136,3 +3136,15 @@ of 0.16%, so the string is still not resolved by 30 samples. The rest of the ris
 comparator's kick mismatch acting on the tap resistance, which is 2.6 times that before, but that
 was not separated. The worst 3 sigma bound, -35.2 mV at fast, still meets the stretch bound of
 ±40 mV.
+
+Ripple runs and the time-out
+----------------------------
+
+The sign-off command stops a run after 30 minutes unless its bench sets ``minutes``, and a stopped
+run fails its rows. In the CI run of commit 6e383b4 on a clean clone here (``.ci/run``, empty HOME,
+6656 s), each ripple run took 1683 to 1755 s, from the times at which its deck and log were last
+written, against about 17 minutes in the CI run of 9cc5974; the longest run of any other bench was
+hysteresis33 at slow, 1113 s. The CI run of the same commit on record took 7114 s and ended with
+the spec group failed, and the part of its output that was kept names no row; a ripple run pushed
+past 30 minutes by the longer run is the likely cause, which was not shown. The ripple benches now
+allow 60 minutes a run and hysteresis33 40, twice the longest run, rounded up; no deck changed.
