@@ -3145,6 +3145,9 @@ run fails its rows. In the CI run of commit 6e383b4 on a clean clone here (``.ci
 6656 s), each ripple run took 1683 to 1755 s, from the times at which its deck and log were last
 written, against about 17 minutes in the CI run of 9cc5974; the longest run of any other bench was
 hysteresis33 at slow, 1113 s. The CI run of the same commit on record took 7114 s and ended with
-the spec group failed, and the part of its output that was kept names no row; a ripple run pushed
-past 30 minutes by the longer run is the likely cause, which was not shown. The ripple benches now
-allow 60 minutes a run and hysteresis33 40, twice the longest run, rounded up; no deck changed.
+the spec group failed, and the part of its output that was kept names no row. The ripple benches
+now allow 60 minutes a run and hysteresis33 40, twice the longest run, rounded up; no deck changed.
+In the CI run of commit 42e0982 on a clean clone here (6984 s), which has that allowance, each
+ripple run took 1788 to 1946 s, past the default, and the spec group ended open on its one pending
+row with every figure of the run of 6e383b4. A ripple run stopped at 30 minutes is therefore the
+likely cause of the failure on record; its log was not read.
