@@ -3146,8 +3146,9 @@ run fails its rows. In the CI run of commit 6e383b4 on a clean clone here (``.ci
 written, against about 17 minutes in the CI run of 9cc5974; the longest run of any other bench was
 hysteresis33 at slow, 1113 s. The CI run of the same commit on record took 7114 s and ended with
 the spec group failed, and the part of its output that was kept names no row. The ripple benches
-now allow 60 minutes a run and hysteresis33 40, twice the longest run, rounded up; no deck changed.
-In the CI run of commit 42e0982 on a clean clone here (6984 s), which has that allowance, each
-ripple run took 1788 to 1946 s, past the default, and the spec group ended open on its one pending
-row with every figure of the run of 6e383b4. A ripple run stopped at 30 minutes is therefore the
-likely cause of the failure on record; its log was not read.
+now allow 60 minutes a run and hysteresis33 40, twice the longest run of that CI run, rounded up;
+no deck changed. In the CI run of commit 42e0982 on a clean clone here (6984 s), which has that
+allowance, four of the six ripple runs took 1816 to 1946 s, past the default, and the other two
+1788 and 1791 s; the spec group ended open on its one pending row, each row's worst, least and
+greatest figure the same as in the run of 6e383b4 (the two tables read row by row). A ripple run
+stopped at 30 minutes is therefore the likely cause of the failure on record; its log was not read.
